@@ -1,0 +1,33 @@
+PYTHON ?= python3
+CONFIG := signoff/modulator.toml
+CORNER ?= tt
+DCIN ?= 0.1
+
+.PHONY: all convert sine check test signoff tables bench clean
+
+all: convert
+
+# Whole-modulator conversion of a DC input at one corner: decoded mean and sampled x1 swing
+convert:
+	signoff sim $(CONFIG) modulator_dc --corner $(CORNER) --at dcin=$(DCIN)
+
+sine:
+	signoff sim $(CONFIG) modulator_sine --corner $(CORNER)
+
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	bash scripts/signoff-all.sh
+
+tables:
+	$(PYTHON) sizing/gmid.py
+	$(PYTHON) sizing/gate_delay.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,31 @@
+* SUPPLY
+.param period=976.5625n tramp=10u tclock=12u
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+vss vss 0 0
+
+* REFERENCE PINS
+vrefp refp_source 0 pwl(0 0 {tramp} {vdd/2 + 0.3})
+vrefn refn_source 0 pwl(0 0 {tramp} {vdd/2 - 0.3})
+rrefp refp_source refp 50
+rrefn refn_source refn 50
+crefp refp 0 10n
+crefn refn 0 10n
+
+* CLOCK
+vclk clk_source 0 pulse(0 {vdd} {tclock} 1n 1n {period/2 - 1n} {period})
+rclk clk_source clk 50
+
+* INPUT PINS
+rinp inp_source inp 1k
+rinn inn_source inn 1k
+
+* DEVICE UNDER TEST
+.include cells/int1.spice
+.include cells/int2.spice
+.include cells/modulator.spice
+xdut vdd vss inp inn refp refn clk d db modulator
+
+* FIRST DECIMATOR REGISTER
+* The register has a supply of its own to keep it out of the supply-pin power.
+vreg vreg 0 pwl(0 0 {tramp} {vdd})
+xreg q qb clk d vreg vreg 0 sg13g2_dfrbp_1

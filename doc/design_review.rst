@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was reviewed against the requirements before design work started. Each finding
+below was shown with a concrete failing case. The plan was corrected as stated and no
+requirement was eased. A second reading of the plan added the last three rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The first-integrator swing read as max|x1p - x1n| over the run includes the ph2d kick
+       (up to 1.7 FS on the Cs1 bottom plates) and reads about 105% of full scale, against
+       27 to 29% for the settled value.
+     - High
+     - The swing is the settled output sampled once per clock, 2 ns before ph1 falls. The
+       kick is reported separately as int1_step's excursion.
+     - ``modulator_sine`` (int1_swing_pct); ``tests/test_measure.py``
+       (``test_swing_samples_before_the_falling_edge``, a trace with a 1 V kick after each edge);
+       ``int1_step`` (excursion_mv)
+   * - 2
+     - Model agreement on the closed-loop 256-cycle peak of x1 is decided by chaos: small
+       perturbations move the peak by more than 10% in most draws.
+     - High
+     - The model's first integrator is run open loop with noise off, replaying the transistor
+       run's input samples and bits from the transistor's x1 at the window start. The
+       closed-loop swing is printed and gates nothing.
+     - ``modulator_sine`` with the model replay and its unit test. Not built yet, listed in
+       signoff/pending.
+   * - 3
+     - The settling budget left out the ph2d kick and slewing; at ss_cold the 2 FS step took
+       198 to 237 ns against 200 ns.
+     - High
+     - ota1 at about 95 uA with a 50 uA tail. int1_step applies the worst 2 FS step, times it
+       from ph2d and reports excursion and output-stack headroom.
+     - ``int1_step`` at every corner
+   * - 4
+     - The summer reset on ph2 shorted the comparator input 2 to 5 ns into its decision.
+     - High
+     - The summer holds y on its floating top node until ph2d and resets on ph2d.
+     - ``modulator_dc`` at ss_cold; ``comparator_decision`` (recorded design check, 1 mV at ss_cold)
+   * - 5
+     - In .op every capacitor is open, so the loop and noise benches linearise an OTA sitting
+       at a rail. The phase-1 hold state crosses near 35 MHz, higher than phase 2.
+     - High
+     - Each Ci gets a 1 GOhm shunt and cmc a 1 GOhm common-mode sense. No figure is printed
+       unless the operating point holds. Margins are the lower of the two phases.
+     - ``int1_loop``, ``int2_loop``, ``noise`` at every corner
+   * - 6
+     - The planted Cs1 fault (one unit instead of four) was expected to fail the model's sndr
+       row, but it gives 87 to 89 dB and passes.
+     - Medium
+     - The Cs1 fault is attached to the noise row. The fault that moves a model figure is summer
+       C1 of one unit instead of twelve, which turns the loop unstable.
+     - The two circuit faults. Not built yet, listed in signoff/pending.
+   * - 7
+     - With k2 = 1/2 the second integrator clips for DC inputs above 0.88 of full scale.
+     - Medium
+     - k2 = 1/4 (Cs2 : Ci2 = 2 : 8) and summer weights 1 : 12 : 24.
+     - ``modulator_dc``; the model's DC sweep to 0.95 of full scale. The sweep is not built
+       yet and is listed in signoff/pending.
+   * - 8
+     - The model replay feeds the transistor's own bits to the model's first integrator. With
+       the summer's C2 switches on the wrong phase the loop is first order, yet the swing,
+       the DC means, the replay and the capacitor-count sndr all pass.
+     - High
+     - modulator_sine checks every cycle that x2 steps by k2 x1 and that the bit equals
+       sign(u + 12 x1 + 24 x2) where that sum is clear of zero.
+     - ``modulator_sine`` (x2_step_error_pct, bit_errors); ``tests/test_measure.py``
+       (``test_loop_consistency_*``, including a first-order loop that must be flagged)
+   * - 9
+     - Integrator 1's layout is checked as two separate leaves, so crossed wiring between
+       ota1 and int1_sc would pass every check.
+     - High
+     - int1 is drawn, checked and extracted as one cell. int1_step runs on that netlist and
+       a crossed int1 wire is planted.
+     - Not built yet, listed in signoff/pending.
+   * - 10
+     - The only start-up run is a 10 us supply ramp, whose displacement current can start a
+       reference with a dead start-up branch.
+     - High
+     - The startup bench also releases a second bias cell from its zero-current state with
+       the supply already up. bias_us is the slower of the two start-ups.
+     - ``startup`` (bias_us)

@@ -1,0 +1,183 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+FULL_SCALE = 0.6  # differential reference, V
+
+
+def _as_trace(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise ValueError("time and value must be 1-D arrays of one length, at least two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("trace holds NaN or infinity")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time is not monotonic")
+    return t, v
+
+
+# BIT STREAM
+
+def sinc2_weights(length):
+    """Triangular weights of a sinc2 filter spanning the whole record."""
+    if length < 4 or length % 2:
+        raise ValueError("a sinc2 window needs an even record of at least 4 bits")
+    index = np.arange(length)
+    return np.minimum(index + 1, length - index).astype(float)
+
+
+def bipolar(bits):
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or len(bits) == 0:
+        raise ValueError("bits must be a non-empty 1-D sequence")
+    values = set(np.unique(bits).tolist())
+    if values <= {0, 1}:
+        return 2.0 * bits - 1.0
+    if values <= {-1, 1}:
+        return bits.astype(float)
+    raise ValueError(f"bits must be 0/1 or -1/+1, got {sorted(values)[:4]}")
+
+
+def sinc2_mean(bits):
+    """Sinc2-weighted mean of a bit record, as a fraction of full scale."""
+    values = bipolar(bits)
+    weights = sinc2_weights(len(values))
+    return float(np.dot(weights, values) / weights.sum())
+
+
+# SAMPLING
+
+def crossings(t, v, level, rising):
+    """Times where v crosses level in one direction, linearly interpolated."""
+    t, v = _as_trace(t, v)
+    above = v > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = t[index], t[index + 1]
+    v0, v1 = v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample_before(t, v, times, lead):
+    """Values of v at lead seconds before each of times."""
+    t, v = _as_trace(t, v)
+    if lead <= 0:
+        raise ValueError("lead must be positive")
+    at = np.asarray(times, dtype=float) - lead
+    if len(at) == 0:
+        raise ValueError("no sampling instants")
+    if at.min() < t[0] or at.max() > t[-1]:
+        raise ValueError("a sampling instant lies outside the trace")
+    return np.interp(at, t, v)
+
+
+def sampled_swing(t, vdiff, t_clock, v_clock, threshold, start, stop, lead=2e-9):
+    """Peak |vdiff| over the samples taken lead before each falling clock edge in [start, stop].
+
+    Returns (peak in volts, number of samples).
+    """
+    edges = crossings(t_clock, v_clock, threshold, rising=False)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) == 0:
+        raise ValueError("no falling clock edge in the window")
+    samples = sample_before(t, vdiff, edges, lead)
+    return float(np.max(np.abs(samples))), len(samples)
+
+
+def bits_from_register(t, q, t_clock, v_clock, threshold, start, count, lead=2e-9):
+    """Register output read just before each rising clock edge after start, count bits."""
+    edges = crossings(t_clock, v_clock, threshold, rising=True)
+    edges = edges[edges > start]
+    if len(edges) < count:
+        raise ValueError(f"only {len(edges)} rising clock edges after {start}, need {count}")
+    samples = sample_before(t, q, edges[:count], lead)
+    return (samples > threshold).astype(int)
+
+
+# SETTLING
+
+def settle_time(t, v, t_start, t_end, rel_tol=1e-3, hold=0.05):
+    """Time after t_start of the last entry into +-rel_tol of the step that ends at t_end.
+
+    The trace must stay in the band for the last hold fraction of the window, or the
+    value at t_end is no final value and the step is reported as unsettled.
+    """
+    t, v = _as_trace(t, v)
+    if not t[0] < t_start < t_end <= t[-1]:
+        raise ValueError("the step window lies outside the trace")
+    if not 0 < rel_tol < 1:
+        raise ValueError("rel_tol must lie between 0 and 1")
+    initial = float(np.interp(t_start, t, v))
+    final = float(np.interp(t_end, t, v))
+    step = final - initial
+    if step == 0:
+        raise ValueError("no step between t_start and t_end")
+    band = rel_tol * abs(step)
+    inside = (t > t_start) & (t < t_end)
+    times = np.concatenate(([t_start], t[inside], [t_end]))
+    error = np.abs(np.interp(times, t, v) - final)
+    outside = np.nonzero(error > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(times) - 1:
+        raise ValueError("the trace has not settled by t_end")
+    # interpolate the entry between the last point outside and the next one
+    e0, e1 = error[last], error[last + 1]
+    t0, t1 = times[last], times[last + 1]
+    entry = t0 + (e0 - band) * (t1 - t0) / (e0 - e1)
+    if entry > t_end - hold * (t_end - t_start):
+        raise ValueError("the trace has not settled by t_end")
+    return float(entry - t_start)
+
+
+# FILES
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file holding len(names) vectors against one scale."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no waveform file {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names):
+        raise ValueError(f"{path} has {data.shape[1]} columns, expected {2 * len(names)}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path} holds NaN or infinity")
+    trace = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        trace[name] = data[:, 2 * index + 1]
+    return trace
+
+
+def figure_line(name, value):
+    if value is None or not math.isfinite(value):
+        raise ValueError(f"figure {name} is not a finite number")
+    return f"{name} = {value:.6g}"
+
+
+# LOOP CONSISTENCY
+
+def loop_consistency(u, x1, x2, bits, k2, weights, margin):
+    """Check the second integrator and the decision against the loop equations, cycle by cycle.
+
+    u, x1 and x2 are sampled at the end of each phase 1 (differential volts), bits[n] is the
+    decision taken from those samples. Returns (worst |x2 step - k2 x1| in volts, number of
+    bits that disagree with sign(u + w1 x1 + w2 x2) where that sum is further than margin from 0,
+    number of such cycles).
+    """
+    u, x1, x2 = (np.asarray(value, dtype=float) for value in (u, x1, x2))
+    signs = bipolar(bits)
+    count = len(u)
+    if count < 2 or not len(x1) == len(x2) == len(signs) == count:
+        raise ValueError("u, x1, x2 and bits must be records of one length, at least two")
+    if not all(np.all(np.isfinite(value)) for value in (u, x1, x2)):
+        raise ValueError("samples hold NaN or infinity")
+    step_error = np.max(np.abs(np.diff(x2) - k2 * x1[:-1]))
+    decision = u + weights[0] * x1 + weights[1] * x2
+    clear = np.abs(decision) > margin
+    wrong = np.count_nonzero(np.sign(decision[clear]) != signs[clear])
+    return float(step_error), int(wrong), int(np.count_nonzero(clear))

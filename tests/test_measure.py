@@ -1,0 +1,222 @@
+import math
+
+import numpy as np
+import pytest
+
+from moiremodulator import measure
+
+
+def first_order_bits(u, count):
+    state, bits = 0.0, []
+    for _ in range(count):
+        bit = 1 if state >= 0 else 0
+        bits.append(bit)
+        state += u - (2 * bit - 1)
+    return np.array(bits)
+
+
+# SINC2 MEAN
+
+def test_sinc2_mean_rails():
+    assert measure.sinc2_mean(np.ones(256, int)) == 1.0
+    assert measure.sinc2_mean(np.zeros(256, int)) == -1.0
+    assert measure.sinc2_mean(-np.ones(256, int)) == -1.0
+
+
+def test_sinc2_mean_weights_the_middle():
+    bits = np.zeros(256, int)
+    bits[64:192] = 1
+    # middle weights 2 * (65 + ... + 128) = 12352 of 16512
+    assert measure.sinc2_mean(bits) == pytest.approx(8192 / 16512, abs=1e-12)
+    assert np.mean(2 * bits - 1) == 0
+
+
+@pytest.mark.parametrize("level", [-0.5, 0.1, 0.5])
+def test_sinc2_mean_tracks_a_modulator(level):
+    bits = first_order_bits(level, 256)
+    assert measure.sinc2_mean(bits) == pytest.approx(level, abs=0.01)
+
+
+@pytest.mark.parametrize("bits", [[0, 1, 2, 1], [0, 1, 1], [], [0.5, 1, 0, 1], [np.nan, 1, 0, 1]])
+def test_sinc2_mean_refuses_garbled_bits(bits):
+    with pytest.raises(ValueError):
+        measure.sinc2_mean(np.array(bits))
+
+
+# SAMPLED SWING
+
+def clocked_trace(phase1_levels, phase2_levels, period=1e-6, kick=1.0, tau=20e-9):
+    """Phase 1 (clock high) first in each period; each phase settles from a kick to its level."""
+    points = 400
+    t = np.linspace(0, period * len(phase1_levels), points * len(phase1_levels), endpoint=False)
+    clock = np.where((t % period) < period / 2, 1.2, 0.0)
+    value = np.empty_like(t)
+    for index, (held, integrated) in enumerate(zip(phase1_levels, phase2_levels)):
+        start = index * period
+        first = (t >= start) & (t < start + period / 2)
+        second = (t >= start + period / 2) & (t < start + period)
+        value[first] = held + kick * np.exp(-(t[first] - start) / tau)
+        value[second] = integrated - kick * np.exp(-(t[second] - start - period / 2) / tau)
+    return t, value, clock
+
+
+def test_swing_samples_before_the_falling_edge():
+    held = [0.05, -0.10, 0.08, 0.02]
+    integrated = [0.20, -0.10, 0.05, 0.0]
+    t, value, clock = clocked_trace(held, integrated)
+    peak, count = measure.sampled_swing(t, value, t, clock, 0.6, 0, t[-1])
+    assert count == 4
+    assert peak == pytest.approx(0.10, abs=1e-6)
+    assert np.max(np.abs(value)) > 1.0
+
+
+@pytest.mark.parametrize("held", [[0.1, -0.2, 0.05], [-0.2, 0.1, 0.05], [0.05, 0.1, -0.2]])
+def test_swing_picks_the_largest_magnitude_in_any_order(held):
+    t, value, clock = clocked_trace(held, [0.0] * 3)
+    peak, _ = measure.sampled_swing(t, value, t, clock, 0.6, 0, t[-1])
+    assert peak == pytest.approx(0.2, abs=1e-6)
+
+
+def test_swing_window_limits_the_samples():
+    t, value, clock = clocked_trace([0.3, 0.1, 0.1], [0, 0, 0])
+    peak, count = measure.sampled_swing(t, value, t, clock, 0.6, 0.9e-6, t[-1])
+    assert (peak, count) == (pytest.approx(0.1, abs=1e-6), 2)
+
+
+def test_swing_refuses_bad_traces():
+    t, value, clock = clocked_trace([0.1, 0.1], [0, 0])
+    with pytest.raises(ValueError):
+        measure.sampled_swing(t, value, t, np.zeros_like(t), 0.6, 0, t[-1])
+    broken = value.copy()
+    broken[10] = np.nan
+    with pytest.raises(ValueError):
+        measure.sampled_swing(t, broken, t, clock, 0.6, 0, t[-1])
+    with pytest.raises(ValueError):
+        measure.sampled_swing(t[::-1], value, t, clock, 0.6, 0, t[-1])
+
+
+# REGISTER BITS
+
+def test_bits_from_register_reads_before_rising_edges():
+    period = 1e-6
+    pattern = [1, 0, 0, 1, 1, 0]
+    t = np.linspace(0, period * 7, 7000, endpoint=False)
+    clock = np.where((t % period) < period / 2, 1.2, 0.0)
+    clock[t < period / 2] = 0.0  # first rising edge at 1 us
+    # the register changes 5 ns after each rising edge
+    slot = np.floor((t - 5e-9) / period).astype(int)
+    q = np.array([1.2 * pattern[s] if 0 <= s < len(pattern) else 0.0 for s in slot])
+    bits = measure.bits_from_register(t, q, t, clock, 0.6, 0.5e-6, 5)
+    assert bits.tolist() == pattern[:5]
+    with pytest.raises(ValueError):
+        measure.bits_from_register(t, q, t, clock, 0.6, 0.5e-6, 10)
+
+
+# SETTLING
+
+def step_trace(final, tau, kick=0.0, t0=100e-9, stop=600e-9):
+    t = np.linspace(0, stop, 60001)
+    rise = np.clip(t - t0, 0, None)
+    value = np.where(t < t0, 0.0, final * (1 - (1 + kick) * np.exp(-rise / tau)))
+    return t, value, t0
+
+
+@pytest.mark.parametrize("final", [0.3, -0.3])
+def test_settle_time_of_a_single_pole(final):
+    t, value, t0 = step_trace(final, 10e-9)
+    expected = 10e-9 * math.log(1000)
+    assert measure.settle_time(t, value, t0, 590e-9) == pytest.approx(expected, abs=0.2e-9)
+
+
+def test_settle_time_counts_the_kick():
+    t, value, t0 = step_trace(0.3, 10e-9, kick=1.0)
+    expected = 1e-9 + 10e-9 * math.log(2000)
+    assert measure.settle_time(t, value, t0 - 1e-9, 590e-9) == pytest.approx(expected, abs=0.2e-9)
+
+
+def test_settle_time_tolerance_scales():
+    t, value, t0 = step_trace(0.3, 10e-9)
+    expected = 10e-9 * math.log(100)
+    assert measure.settle_time(t, value, t0, 590e-9, rel_tol=1e-2) == pytest.approx(expected, abs=0.2e-9)
+
+
+def test_settle_time_refuses_an_unsettled_or_bad_step():
+    t, value, t0 = step_trace(0.3, 200e-9)
+    with pytest.raises(ValueError):
+        measure.settle_time(t, value + 0.01 * np.sin(t * 2e8), t0, 590e-9)
+    with pytest.raises(ValueError):
+        measure.settle_time(t, np.zeros_like(t), t0, 590e-9)
+    with pytest.raises(ValueError):
+        measure.settle_time(t, value, t0, 900e-9)
+    broken = value.copy()
+    broken[5] = np.inf
+    with pytest.raises(ValueError):
+        measure.settle_time(t, broken, t0, 590e-9)
+
+
+# FILES
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "wave.txt"
+    np.savetxt(path, [[0, 1, 0, 2], [1e-9, 3, 1e-9, 4]])
+    trace = measure.read_wrdata(path, ["a", "b"])
+    assert trace["a"].tolist() == [1, 3] and trace["b"].tolist() == [2, 4]
+    with pytest.raises(ValueError):
+        measure.read_wrdata(path, ["a"])
+    with pytest.raises(FileNotFoundError):
+        measure.read_wrdata(tmp_path / "missing.txt", ["a"])
+    path.write_text("0 1 0 x\n")
+    with pytest.raises(ValueError):
+        measure.read_wrdata(path, ["a", "b"])
+
+
+def test_figure_line_refuses_nan():
+    assert measure.figure_line("settle_ns", 123.456) == "settle_ns = 123.456"
+    with pytest.raises(ValueError):
+        measure.figure_line("settle_ns", float("nan"))
+
+
+# LOOP CONSISTENCY
+
+def ideal_loop(level, count, k1=1 / 6, k2=1 / 4, weights=(12, 24), second=True):
+    x1, x2 = 0.0, 0.0
+    record = {"u": [], "x1": [], "x2": [], "bits": []}
+    for index in range(count):
+        u = level * np.sin(2 * np.pi * index / 256) * 0.6
+        y = u + weights[0] * x1 + (weights[1] * x2 if second else 0)
+        bit = 1 if y >= 0 else 0
+        for key, value in zip(record, (u, x1, x2, bit)):
+            record[key].append(value)
+        x1, x2 = x1 + k1 * (u - 0.6 * (2 * bit - 1)), x2 + k2 * x1
+    return {key: np.array(value) for key, value in record.items()}
+
+
+def test_loop_consistency_accepts_the_ideal_loop():
+    run = ideal_loop(0.707, 256)
+    step, wrong, clear = measure.loop_consistency(run["u"], run["x1"], run["x2"], run["bits"],
+                                                  0.25, (12, 24), 0.01)
+    assert step < 1e-12 and wrong == 0 and clear > 200
+
+
+def test_loop_consistency_flags_a_missing_second_path():
+    run = ideal_loop(0.707, 256, second=False)
+    _, wrong, _ = measure.loop_consistency(run["u"], run["x1"], run["x2"], run["bits"],
+                                           0.25, (12, 24), 0.01)
+    assert wrong > 10
+
+
+def test_loop_consistency_flags_a_wrong_k2():
+    run = ideal_loop(0.707, 256, k2=0.125)
+    step, _, _ = measure.loop_consistency(run["u"], run["x1"], run["x2"], run["bits"],
+                                          0.25, (12, 24), 0.01)
+    assert step > 0.01
+
+
+def test_loop_consistency_refuses_short_or_broken_records():
+    run = ideal_loop(0.5, 16)
+    with pytest.raises(ValueError):
+        measure.loop_consistency(run["u"], run["x1"][:-1], run["x2"], run["bits"], 0.25, (12, 24), 0.01)
+    broken = run["x2"].copy()
+    broken[3] = np.nan
+    with pytest.raises(ValueError):
+        measure.loop_consistency(run["u"], run["x1"], broken, run["bits"], 0.25, (12, 24), 0.01)
