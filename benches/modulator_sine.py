@@ -1,8 +1,6 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from moiremodulator import measure  # noqa: E402
 from moiremodulator.bench import Context  # noqa: E402
@@ -12,9 +10,10 @@ AMPLITUDE_DBFS = -3.0
 FREQUENCY = 4e3
 K2 = 1 / 4
 WEIGHTS = (12, 24)
+CYCLES = 256
 DECISION_MARGIN = 0.05  # V of u + 12 x1 + 24 x2, about 1.3 mV at the comparator
-SIGNALS = ["clk", "ph1", "d", "inp", "inn", "x1p", "x1n", "x2p", "x2n"]
-PROBES = ["v(clk)", "v(xdut.ph1)", "v(d)", "v(inp)", "v(inn)",
+SIGNALS = ["clk", "q", "ph1", "d", "inp", "inn", "x1p", "x1n", "x2p", "x2n"]
+PROBES = ["v(clk)", "v(q)", "v(xdut.ph1)", "v(d)", "v(inp)", "v(inn)",
           "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)"]
 
 
@@ -25,14 +24,16 @@ def main():
     body = f"""
 .include {ROOT / 'benches' / 'modulator_env.spice'}
 .param warmup=32 cycles=256
-.param tstart={{tclock + warmup*period}} tstop={{tclock + (warmup + cycles + 1)*period}}
+.param tstop={{tclock + (warmup + cycles + 1)*period}}
 
 * SINE INPUT
 vcommon common 0 pwl(0 0 {{tramp}} {{vdd/2}})
 vinp inp_source common sin(0 {amplitude:.6f} {FREQUENCY:g} {{tclock}})
 vinn inn_source common sin(0 {-amplitude:.6f} {FREQUENCY:g} {{tclock}})
 
-.tran 1n {{tstop}} {{tstart}} 10n
+* The run starts at time zero because a later start lets ngspice take steps long enough
+* to stall at the reference pins. The script keeps the last 256 cycles.
+.tran 1n {{tstop}} 0 50n
 
 .control
 set num_threads=1
@@ -46,17 +47,19 @@ wrdata modulator_sine.txt {probes}
     trace = measure.read_wrdata(context.folder / "modulator_sine.txt", SIGNALS)
     time = trace["time"]
     threshold = context.vdd / 2
+    edges = measure.last_cycles(time, trace["clk"], threshold, CYCLES)
+    start, stop = edges[0], edges[-1]
 
     # SAMPLED SWING
     x1 = trace["x1p"] - trace["x1n"]
-    swing, samples = measure.sampled_swing(time, x1, time, trace["ph1"], threshold, time[0], time[-1])
+    swing, samples = measure.sampled_swing(time, x1, time, trace["ph1"], threshold, start, stop)
     print(measure.figure_line("int1_swing_pct", swing / measure.FULL_SCALE * 100))
     print(measure.figure_line("swing_samples", samples))
 
     # LOOP CONSISTENCY
     # The bit decided from the samples at one falling edge is read just before the next one.
     edges = measure.crossings(time, trace["ph1"], threshold, rising=False)
-    edges = edges[edges > time[0] + 5e-9]
+    edges = edges[(edges > start) & (edges < stop)]
     sampled = {name: measure.sample_before(time, trace[name], edges, 2e-9)
                for name in ["inp", "inn", "x1p", "x1n", "x2p", "x2n"]}
     bits = (measure.sample_before(time, trace["d"], edges[1:], 2e-9) > threshold).astype(int)
@@ -66,7 +69,8 @@ wrdata modulator_sine.txt {probes}
     print(measure.figure_line("x2_step_error_pct", step_error / measure.FULL_SCALE * 100))
     print(measure.figure_line("bit_errors", wrong))
     print(measure.figure_line("clear_decisions", clear))
-    print(measure.figure_line("ones_pct", 100 * float(np.mean(bits))))
+    register = measure.bits_from_register(time, trace["q"], time, trace["clk"], threshold, start, CYCLES)
+    print(measure.figure_line("mean", measure.sinc2_mean(register)))
 
 
 if __name__ == "__main__":

@@ -91,11 +91,30 @@ def sampled_swing(t, vdiff, t_clock, v_clock, threshold, start, stop, lead=2e-9)
 def bits_from_register(t, q, t_clock, v_clock, threshold, start, count, lead=2e-9):
     """Register output read just before each rising clock edge after start, count bits."""
     edges = crossings(t_clock, v_clock, threshold, rising=True)
-    edges = edges[edges > start]
+    edges = edges[edges > start + lead]
     if len(edges) < count:
         raise ValueError(f"only {len(edges)} rising clock edges after {start}, need {count}")
     samples = sample_before(t, q, edges[:count], lead)
     return (samples > threshold).astype(int)
+
+
+def last_cycles(t_clock, v_clock, threshold, cycles):
+    """Rising clock edges that bound the last cycles of a run: cycles + 1 times."""
+    edges = crossings(t_clock, v_clock, threshold, rising=True)
+    if len(edges) < cycles + 1:
+        raise ValueError(f"only {len(edges)} rising clock edges, need {cycles + 1}")
+    return edges[-(cycles + 1):]
+
+
+def mean_over(t, v, start, stop):
+    """Time average of v between start and stop."""
+    t, v = _as_trace(t, v)
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError("the averaging window lies outside the trace")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(times, t, v)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (stop - start))
 
 
 # SETTLING
@@ -107,7 +126,7 @@ def settle_time(t, v, t_start, t_end, rel_tol=1e-3, hold=0.05):
     value at t_end is no final value and the step is reported as unsettled.
     """
     t, v = _as_trace(t, v)
-    if not t[0] < t_start < t_end <= t[-1]:
+    if not t[0] <= t_start < t_end <= t[-1]:
         raise ValueError("the step window lies outside the trace")
     if not 0 < rel_tol < 1:
         raise ValueError("rel_tol must lie between 0 and 1")
@@ -133,6 +152,32 @@ def settle_time(t, v, t_start, t_end, rel_tol=1e-3, hold=0.05):
     if entry > t_end - hold * (t_end - t_start):
         raise ValueError("the trace has not settled by t_end")
     return float(entry - t_start)
+
+
+def excursion(t, v, start, stop, initial, final):
+    """Largest move of v against the direction from initial to final, inside [start, stop]."""
+    t, v = _as_trace(t, v)
+    if final == initial:
+        raise ValueError("no step to take a direction from")
+    window = (t >= start) & (t <= stop)
+    if not np.any(window):
+        raise ValueError("no point of the trace inside the window")
+    direction = np.sign(final - initial)
+    return max(0.0, float(np.max(direction * (initial - v[window]))))
+
+
+def least_margin(margins):
+    """The entry with the smallest value of its trace: (name, value)."""
+    if not margins:
+        raise ValueError("no margins to compare")
+    lows = {}
+    for name, trace in margins.items():
+        trace = np.asarray(trace, dtype=float)
+        if trace.size == 0 or not np.all(np.isfinite(trace)):
+            raise ValueError(f"margin trace {name} is empty or not finite")
+        lows[name] = float(trace.min())
+    name = min(lows, key=lows.get)
+    return name, lows[name]
 
 
 # FILES

@@ -1,4 +1,3 @@
-"""Write delay tables for sg13_lv inverters, NAND2, NOR2 and long-channel delay inverters."""
 import argparse
 import csv
 import re

@@ -1,4 +1,3 @@
-"""Write gm/ID tables for sg13_lv_nmos and sg13_lv_pmos at the sign-off corners."""
 import argparse
 import csv
 import sys

@@ -220,3 +220,52 @@ def test_loop_consistency_refuses_short_or_broken_records():
     broken[3] = np.nan
     with pytest.raises(ValueError):
         measure.loop_consistency(run["u"], run["x1"], broken, run["bits"], 0.25, (12, 24), 0.01)
+
+
+# WINDOWS AND AVERAGES
+
+def test_last_cycles_takes_the_final_edges():
+    period = 1e-6
+    t = np.linspace(0, 10 * period, 10001)
+    clock = np.where((t % period) < period / 2, 0.0, 1.2)  # rising edges at 0.5, 1.5, ... 9.5 us
+    edges = measure.last_cycles(t, clock, 0.6, 3)
+    assert edges == pytest.approx([6.5e-6, 7.5e-6, 8.5e-6, 9.5e-6], abs=2e-9)
+    with pytest.raises(ValueError):
+        measure.last_cycles(t, clock, 0.6, 10)
+
+
+def test_mean_over_a_known_ramp():
+    t = np.linspace(0, 1, 101)
+    assert measure.mean_over(t, 2 * t, 0.2, 0.6) == pytest.approx(0.8, abs=1e-12)
+    assert measure.mean_over(t, -3 * np.ones_like(t), 0, 1) == pytest.approx(-3)
+    with pytest.raises(ValueError):
+        measure.mean_over(t, t, 0.5, 1.5)
+    with pytest.raises(ValueError):
+        measure.mean_over(t, t, 0.6, 0.2)
+
+
+# EXCURSION AND HEADROOM
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_excursion_against_the_step(sign):
+    t, value, t0 = step_trace(sign * 0.3, 10e-9, kick=0.5)
+    # the kick takes the output to -0.5 of the final value before it turns
+    assert measure.excursion(t, value, t0 - 1e-9, 590e-9, 0.0, sign * 0.3) == pytest.approx(0.15, abs=1e-4)
+
+
+def test_excursion_is_zero_for_a_clean_step():
+    t, value, t0 = step_trace(0.3, 10e-9)
+    assert measure.excursion(t, value, t0 - 1e-9, 590e-9, 0.0, 0.3) == 0.0
+    with pytest.raises(ValueError):
+        measure.excursion(t, value, t0, 590e-9, 0.3, 0.3)
+
+
+def test_least_margin_in_either_order():
+    low, high = np.array([0.2, -0.05, 0.1]), np.array([0.3, 0.08])
+    assert measure.least_margin({"a": low, "b": high}) == ("a", -0.05)
+    assert measure.least_margin({"b": high, "a": low}) == ("a", -0.05)
+    assert measure.least_margin({"a": high, "b": low}) == ("b", -0.05)
+    with pytest.raises(ValueError):
+        measure.least_margin({})
+    with pytest.raises(ValueError):
+        measure.least_margin({"a": np.array([0.1, np.nan])})

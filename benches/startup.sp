@@ -1,0 +1,23 @@
+modulator start-up
+.include benches/modulator_env.spice
+.param tstop={tclock + 64*period}
+
+vinp inp_source 0 pwl(0 0 {tramp} {vdd/2})
+vinn inn_source 0 pwl(0 0 {tramp} {vdd/2})
+
+* SECOND REFERENCE, SUPPLY ALREADY UP
+* Its nodes are held at the zero-current state through the operating point and released
+* at time zero, so only the start-up branch can bring it up.
+vwarm warm_vdd 0 {vdd}
+xwarm warm_vdd 0 warm_vbp warm_vbn warm_vcp warm_vcn warm_vcm warm_vcmi bias
+.ic v(warm_vbp)={vdd} v(warm_vbn)=0 v(xwarm.core)=0 v(xwarm.cg)=0 v(xwarm.kick)=0
+
+.tran 1n {tstop} 0 50n
+
+.control
+set num_threads=1
+save v(vdd) v(xdut.ph1) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) @n.xdut.xbias.xmcore.nsg13_lv_nmos[ids] @n.xwarm.xmcore.nsg13_lv_nmos[ids]
+run
+wrdata startup.txt v(vdd) v(xdut.ph1) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) @n.xdut.xbias.xmcore.nsg13_lv_nmos[ids] @n.xwarm.xmcore.nsg13_lv_nmos[ids]
+.endc
+.end

@@ -1,0 +1,47 @@
+.subckt comparator vdd vss yp yn phc d db
+
+* STRONGARM
+xtail tail phc vss vss sg13_lv_nmos w=8u l=0.13u ; as wide as the pair, so it takes little of the 0.54 V at ss_cold
+xinp p1 yp tail vss sg13_lv_nmos w=8u l=0.13u ; ss_cold Vgs 0.54 V is gm/ID 20 at 3.65 uA/um, 30 uA per side at the start
+xinn p2 yn tail vss sg13_lv_nmos w=8u l=0.13u
+xlatnp outm outp p1 vss sg13_lv_nmos w=1u l=0.13u ; gate_delay inv 1/2 fo4 0.08 ns, regenerates in about 0.1 ns
+xlatnn outp outm p2 vss sg13_lv_nmos w=1u l=0.13u
+xlatpp outm outp vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlatpn outp outm vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* RESET
+xrstop outm phc vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xrston outp phc vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xrstip p1 phc vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xrstin p2 phc vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* OUTPUT BUFFERS
+* Buffer both outputs before the latch. A latch input loads its StrongARM output with a gate
+* capacitance that depends on the stored bit, which skewed 1 mV decisions toward the last bit.
+xbm1n bm outm vss vss sg13_lv_nmos w=0.5u l=0.13u ; gate_delay inv 0.5/1 fo4 0.08 ns at ss_cold
+xbm1p bm outm vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbp1n bp outp vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbp1p bp outp vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbm2n sb bm vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbm2p sb bm vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbp2n rb bp vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbp2p rb bp vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* SR LATCH
+* Both StrongARM outputs sit high during reset, so the NAND latch holds the last bit.
+xsdna d sb sd vss sg13_lv_nmos w=1u l=0.13u ; gate_delay nand2 1/1 fo4 0.1 ns, drives the flip-flop and 20 fF of DAC gates
+xsdnb sd db vss vss sg13_lv_nmos w=1u l=0.13u
+xsdpa d sb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xsdpb d db vdd vdd sg13_lv_pmos w=1u l=0.13u
+xrdna db rb rd vss sg13_lv_nmos w=1u l=0.13u
+xrdnb rd d vss vss sg13_lv_nmos w=1u l=0.13u
+xrdpa db rb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xrdpb db d vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* WIRE LOADS
+xwop outp vss cparasitic c=2f
+xwom outm vss cparasitic c=2f
+xwp1 p1 vss cparasitic c=1f
+xwp2 p2 vss cparasitic c=1f
+
+.ends comparator

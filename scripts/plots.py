@@ -1,0 +1,77 @@
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from moiremodulator import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build" / "signoff"
+OUT = ROOT / "doc" / "plots"
+VDD = 1.2
+
+
+def sine_swing():
+    folder = RUNS / "modulator.sim.modulator_sine" / "spec" / "modulator_sine" / "tt"
+    names = ["clk", "q", "ph1", "d", "inp", "inn", "x1p", "x1n", "x2p", "x2n"]
+    trace = measure.read_wrdata(folder / "modulator_sine.txt", names)
+    time = trace["time"]
+    edges = measure.last_cycles(time, trace["clk"], VDD / 2, 256)
+    window = (time >= edges[0]) & (time <= edges[-1])
+    falls = measure.crossings(time, trace["ph1"], VDD / 2, rising=False)
+    falls = falls[(falls > edges[0]) & (falls < edges[-1])]
+    full = measure.FULL_SCALE
+    x1 = (trace["x1p"] - trace["x1n"]) / full * 100
+    x2 = (trace["x2p"] - trace["x2n"]) / full * 100
+    u = (trace["inp"] - trace["inn"]) / full * 100
+
+    figure, axis = plt.subplots(figsize=(7, 3.2), dpi=110)
+    micro = (time[window] - edges[0]) * 1e6
+    axis.plot(micro, u[window], color="0.6", linewidth=1, label="input u")
+    axis.plot(micro, x1[window], color="tab:blue", linewidth=0.4, alpha=0.5, label="x1, continuous")
+    axis.plot((falls - edges[0]) * 1e6, measure.sample_before(time, x1, falls, 2e-9), ".",
+              color="tab:blue", markersize=2.5, label="x1, sampled before ph1 falls")
+    axis.plot((falls - edges[0]) * 1e6, measure.sample_before(time, x2, falls, 2e-9), ".",
+              color="tab:orange", markersize=2.5, label="x2, sampled")
+    axis.set_xlabel("time in the 256-cycle window (us)")
+    axis.set_ylabel("% of full scale")
+    axis.set_ylim(-110, 110)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, loc="upper right", ncol=2)
+    axis.set_title("-3 dBFS, 4 kHz sine at tt (schematic)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(OUT / "sine_swing.png")
+
+
+def startup():
+    folder = RUNS / "modulator.sim.startup" / "spec" / "startup" / "tt"
+    names = ["vdd", "ph1", "x1p", "x1n", "x2p", "x2n", "ramp_bias", "warm_bias"]
+    trace = measure.read_wrdata(folder / "startup.txt", names)
+    time = trace["time"] * 1e6
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4), dpi=110, sharex=True)
+    top.plot(time, np.abs(trace["ramp_bias"]) * 1e6, label="reference, supply ramp")
+    top.plot(time, np.abs(trace["warm_bias"]) * 1e6, label="reference, released from zero current")
+    top.set_ylabel("core current (uA)")
+    top.legend(fontsize=7)
+    top.grid(alpha=0.3)
+    bottom.plot(time, trace["vdd"], color="0.5", label="vdd")
+    bottom.plot(time, (trace["x1p"] + trace["x1n"]) / 2, label="x1 common mode")
+    bottom.plot(time, (trace["x2p"] + trace["x2n"]) / 2, label="x2 common mode")
+    bottom.set_xlabel("time (us)")
+    bottom.set_ylabel("V")
+    bottom.legend(fontsize=7)
+    bottom.grid(alpha=0.3)
+    figure.suptitle("Start-up at tt (schematic)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(OUT / "startup.png")
+
+
+if __name__ == "__main__":
+    OUT.mkdir(parents=True, exist_ok=True)
+    sine_swing()
+    startup()

@@ -2,3 +2,87 @@
 
 Each entry gives what failed, the cause and the fix.
 
+## Comparator decided 1 mV the wrong way every cycle
+- What: with a 1 mV input the comparator output stayed low whatever the sign.
+- Cause: the NAND SR latch inputs loaded the two StrongARM outputs with gate capacitance that depends on the stored bit, which unbalanced the latch.
+- Fix: two small inverters on each side between the StrongARM outputs and the latch.
+
+## Comparator slower than its target at ss_cold
+- What: with a 4 um input pair the decision took 3.46 ns at ss_cold for 1 mV, against a 5 ns target with too little margin.
+- Cause: too little input-pair gm against the latch and buffer load.
+- Fix: 8 um input pair and tail, giving 2.73 ns at ss_cold for about 0.1 uW.
+
+## Clock bench paired the wrong edges
+- What: clkgen_phases reported a lag of -959 ns at ff, 1.08 V, 125 C.
+- Cause: the ph1d rising edge fell just after a fixed measurement start, so the measurement paired edges of different cycles.
+- Fix: each measurement starts 20 ns before its own clock edge.
+
+## ngspice control-section printing
+- What: `echo $var` printed nothing for measured values, and `v(yp,yn)` was refused in a control-section meas.
+- Cause: measured values are vectors, read with `$&var`, and meas takes single node voltages.
+- Fix: `$&var` and two separate finds. A failed meas inside a control loop deletes its vector, so the decks print nothing in that case.
+
+## Reference current spread too wide
+- What: the plain beta-multiplier current ran from -36% to +62% of typical over the corners.
+- Cause: the wide core device sat at Vds = vbp, and its drain-induced barrier lowering raised the effective K at the hot corner.
+- Fix: a cascode pair on the core, which brought the spread to -32% and +35%.
+
+## cmc settled 30 mV below vbn
+- What: with the common-mode loop closed, cmc sat 30 mV below vbn instead of on it.
+- Cause: the OTA sinks used 9.5 um fingers while the vbn unit is one 2 um finger, and the narrow-width effect differs between them.
+- Fix: every mirror finger matches its unit device (sinks 2.1 um, PMOS sources 3 um, cascodes 2.5 um a finger).
+
+## Cascode bias lost margin at one corner or the other
+- What: a cascode gate set by a current times a resistor (PTAT) could not keep 50 mV of saturation margin at both ss_cold and ff_hot.
+- Cause: the PTAT drop spread 0.74 to 1.24 of typical, where 0.9 to 1.1 was needed.
+- Fix: each cascode replica sits on a node that mixes a fraction of vdd from an rppd divider with the PTAT drop.
+
+## vcp replica current drifted over corners
+- What: the vcp replica current spread 0.59 to 1.49 of typical.
+- Cause: its current source was a 1 um NMOS at vbn, whose narrow-width effect and DIBL differ from the 2 um unit.
+- Fix: two stacked vbn unit devices.
+
+## Bias start-up check stalled
+- What: a scratch start-up run of bias and ota1 stalled the transient for 16 minutes.
+- Cause: an unbounded ideal common-mode loop drove the sink gates far past the rails.
+- Fix: cmc tied to vbn in that check. Loop benches limit or filter their ideal common-mode sense.
+
+## Whole-modulator run far over its CPU budget
+- What: the first 256-cycle conversion at tt took 20 CPU-minutes with reltol 1e-4 and a 10 ns maximum step, against a 10-minute budget.
+- Cause: about 4.6 s of CPU for each clock cycle. Device evaluation of the 280 PSP transistors took 90% of it, and the 10 ns step cap alone forced about 100 points a cycle in the flat parts of the cycle.
+- Fix: reltol 1e-3, vntol 10 uV and abstol 100 pA for the transient benches, and a 50 ns step cap (100 ns failed with a time step too small at the reference pins). On 44 us of the run the CPU time fell from 141 s to 75 s. Benches that resolve 0.1% settling set their own tighter tolerances.
+
+## Bit-dependent charge from the DAC into Ci1
+- What: a scratch run showed a 3% reference error in integrator 1.
+- Cause: the references were released on ph2d falling, while the top plates were still on the virtual grounds, so the switch charge that depends on the bit went into Ci1.
+- Fix: a NOR latch in the DAC drivers holds the reference switches from ph2d until ph1 rises, after the top plates have left the virtual grounds.
+
+## Wide single-finger PMOS switches
+- What: a 40 um single-finger sg13_lv_pmos switch showed 930 Ohm on-resistance, against 133 Ohm with four fingers.
+- Cause: the model's on-resistance rises with single-finger width beyond about 10 um.
+- Fix: every switch uses fingers of 5 um or less.
+
+## NMOS-only virtual-ground switch
+- What: the Cs1 top-plate switch to the virtual ground nearly turned off during the ph2d step.
+- Cause: the ph2d kick lifts the virtual ground to about 0.7 V, too close to the NMOS gate drive.
+- Fix: a transmission gate.
+
+## Leakage on the 1 GOhm loop-bench shunts
+- What: in the loop benches the virtual grounds sat 50 to 130 mV above vcmi at tt.
+- Cause: gate and junction leakage (about 7 nA at ff_hot) through the 1 GOhm shunts.
+- Fix: the shunt sources carry a common-mode term that holds the virtual grounds at vcmi, so the shunts stay 1 GOhm.
+
+## Phase-1 common-mode margin
+- What: the common-mode loop of int1 had 63 degrees at ff_hot in the phase-1 hold state, and int2 67 degrees.
+- Cause: too much common-mode loop gain from the CMFB capacitors in the hold state.
+- Fix: a capacitor Cx from cmc to vss (0.5 pF in int1, 0.125 pF in int2), which gives 74 and 76 degrees.
+
+## Integrator step bench started off range
+- What: the supply ramp left x1 at +100 mV, and a floating DAC stopped the virtual-ground common-mode reset.
+- Cause: the references and the DAC were active from the first cycle, before the bias and the common mode had settled.
+- Fix: a warm-up with the references at mid-supply and the DAC active from cycle 3, the references released at cycle 36, then the -FS/6 cycle and the 2 FS step.
+
+## Time step stalled at the reference pin
+- What: whole-modulator runs with a 50 ns step cap stopped with "timestep too small" at node refp, at clock edges 30 to 75 us into the run, and during the supply ramp with default vntol and abstol.
+- Cause: not found. 0.1 Ohm of series resistance on the 10 nF pin capacitors and a start at time zero did not cure it.
+- Fix: a 20 ns step cap with trtol 10, which ran 80 us cleanly (see the next failure for its CPU cost).
