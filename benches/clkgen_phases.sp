@@ -11,15 +11,16 @@ rclock clksrc clk 50
 xclkgen vdd vss clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phc clkgen
 
 * SWITCH GATE LOADS
-xload1 ph1 vss cparasitic c=0.3p
-xload2 ph1b vss cparasitic c=0.3p
-xload3 ph2 vss cparasitic c=0.3p
-xload4 ph2b vss cparasitic c=0.3p
-xload5 ph1d vss cparasitic c=1p
-xload6 ph1db vss cparasitic c=1p
-xload7 ph2d vss cparasitic c=1p
-xload8 ph2db vss cparasitic c=1p
-xload9 phc vss cparasitic c=20f
+* Gate charge of int1_sc, int2_sc, summer and comparator at ff_hot, plus 30 fF of routing (10 fF on phc).
+xload1 ph1 vss cparasitic c=105f
+xload2 ph1b vss cparasitic c=40f
+xload3 ph2 vss cparasitic c=125f
+xload4 ph2b vss cparasitic c=75f
+xload5 ph1d vss cparasitic c=80f
+xload6 ph1db vss cparasitic c=90f
+xload7 ph2d vss cparasitic c=65f
+xload8 ph2db vss cparasitic c=55f
+xload9 phc vss cparasitic c=30f
 
 .control
 set num_threads=1

@@ -45,22 +45,11 @@ vprobec otacm cmc dc 0 ac 0
 iprobec 0 cmc dc 0 ac 0
 
 * DC PATHS
-* A capacitor network leaves the virtual grounds and cmc without a DC level. Each Ci1 gets
-* 1 GOhm in series with its working voltage vcm - vcmi, and cmc gets 1 GOhm from a
-* common-mode sense, so the operating point is the one the integrator runs at.
-* The common-mode term in the shunt sources holds the virtual grounds at vcmi, as Cs1 does
-* once a cycle in operation. Without it the switch leakage (7 nA at ff_hot) would lift them
-* by volts through 1 GOhm.
-eshuntp shuntp vgn vol='v(vcm) - v(vcmi) + 1e4*((v(vgp) + v(vgn))/2 - v(vcmi))'
-rshuntp outp shuntp 1g
-eshuntn shuntn vgp vol='v(vcm) - v(vcmi) + 1e4*((v(vgp) + v(vgn))/2 - v(vcmi))'
-rshuntn outn shuntn 1g
-esense sense 0 vol='v(vbn) + 100*((v(outp) + v(outn))/2 - v(vcm))'
-rsense sense cmc 1g
+.include benches/int1_dc_paths.spice
 
 .control
 set num_threads=1
-set devices = ( xmtail.nsg13_lv_pmos xminp.nsg13_lv_pmos xminn.nsg13_lv_pmos xmsinkn.nsg13_lv_nmos xmsinkp.nsg13_lv_nmos xmncasn.nsg13_lv_nmos xmncasp.nsg13_lv_nmos xmpcasn.nsg13_lv_pmos xmpcasp.nsg13_lv_pmos xmsrcn.nsg13_lv_pmos xmsrcp.nsg13_lv_pmos )
+set devices = ( xmtail.nsg13_lv_pmos xminp.nsg13_lv_pmos xminn.nsg13_lv_pmos xmsinkn.nsg13_lv_nmos xmsinkp.nsg13_lv_nmos xmtrimn.nsg13_lv_nmos xmtrimp.nsg13_lv_nmos xmncasn.nsg13_lv_nmos xmncasp.nsg13_lv_nmos xmpcasn.nsg13_lv_pmos xmpcasp.nsg13_lv_pmos xmsrcn.nsg13_lv_pmos xmsrcp.nsg13_lv_pmos )
 set valid = 1
 
 op

@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from moiremodulator import measure  # noqa: E402
 
-STACK = ["xmsinkp", "xmsinkn", "xmncasp", "xmncasn", "xmpcasp", "xmpcasn", "xmsrcp", "xmsrcn"]
+STACK = ["xmsinkp", "xmsinkn", "xmtrimp", "xmtrimn", "xmncasp", "xmncasn", "xmpcasp", "xmpcasn", "xmsrcp", "xmsrcn"]
 LEAD = 2e-9
 
 

@@ -53,7 +53,7 @@ rsense sense cmc 1g
 
 .control
 set num_threads=1
-set devices = ( xmtail.nsg13_lv_pmos xminp.nsg13_lv_pmos xminn.nsg13_lv_pmos xmsinkn.nsg13_lv_nmos xmsinkp.nsg13_lv_nmos xmncasn.nsg13_lv_nmos xmncasp.nsg13_lv_nmos xmpcasn.nsg13_lv_pmos xmpcasp.nsg13_lv_pmos xmsrcn.nsg13_lv_pmos xmsrcp.nsg13_lv_pmos )
+set devices = ( xmtail.nsg13_lv_pmos xminp.nsg13_lv_pmos xminn.nsg13_lv_pmos xmsinkn.nsg13_lv_nmos xmsinkp.nsg13_lv_nmos xmtrimn.nsg13_lv_nmos xmtrimp.nsg13_lv_nmos xmncasn.nsg13_lv_nmos xmncasp.nsg13_lv_nmos xmpcasn.nsg13_lv_pmos xmpcasp.nsg13_lv_pmos xmsrcn.nsg13_lv_pmos xmsrcp.nsg13_lv_pmos )
 set valid = 1
 
 op

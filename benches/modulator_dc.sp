@@ -7,9 +7,8 @@ modulator DC conversion
 vinp inp_source 0 pwl(0 0 {tramp} {vdd/2 + 0.3*dcin})
 vinn inn_source 0 pwl(0 0 {tramp} {vdd/2 - 0.3*dcin})
 
-* The run starts at time zero because a later start lets ngspice take steps long enough
-* to stall at the reference pins. The script keeps the last 256 cycles.
-.tran 1n {tstop} 0 50n
+* The script keeps the last 256 cycles.
+.tran 1n {tstop} 0 20n
 
 .control
 set num_threads=1

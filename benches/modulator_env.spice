@@ -8,8 +8,6 @@ vrefp refp_source 0 pwl(0 0 {tramp} {vdd/2 + 0.3})
 vrefn refn_source 0 pwl(0 0 {tramp} {vdd/2 - 0.3})
 rrefp refp_source refp 50
 rrefn refn_source refn 50
-* The decoupling capacitors carry 0.1 Ohm of series resistance. An ideal 10 nF straight
-* on the pin stalled the time step at a clock edge.
 crefp refp esrp 10n
 crefn refn esrn 10n
 resrp esrp 0 0.1

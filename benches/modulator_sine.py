@@ -31,9 +31,8 @@ vcommon common 0 pwl(0 0 {{tramp}} {{vdd/2}})
 vinp inp_source common sin(0 {amplitude:.6f} {FREQUENCY:g} {{tclock}})
 vinn inn_source common sin(0 {-amplitude:.6f} {FREQUENCY:g} {{tclock}})
 
-* The run starts at time zero because a later start lets ngspice take steps long enough
-* to stall at the reference pins. The script keeps the last 256 cycles.
-.tran 1n {{tstop}} 0 50n
+* The script keeps the last 256 cycles.
+.tran 1n {{tstop}} 0 20n
 
 .control
 set num_threads=1

@@ -9,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from moiremodulator import measure  # noqa: E402
 from moiremodulator.bench import Context  # noqa: E402
+from moiremodulator.kit import ROOT  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 OSR = 512
@@ -18,7 +19,8 @@ CAP_PERIMETER = 40e-18  # F/um
 CAP_CORNER = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 
 OTA_DEVICES = ["xmtail.nsg13_lv_pmos", "xminp.nsg13_lv_pmos", "xminn.nsg13_lv_pmos",
-               "xmsinkn.nsg13_lv_nmos", "xmsinkp.nsg13_lv_nmos", "xmncasn.nsg13_lv_nmos",
+               "xmsinkn.nsg13_lv_nmos", "xmsinkp.nsg13_lv_nmos", "xmtrimn.nsg13_lv_nmos",
+               "xmtrimp.nsg13_lv_nmos", "xmncasn.nsg13_lv_nmos",
                "xmncasp.nsg13_lv_nmos", "xmpcasn.nsg13_lv_pmos", "xmpcasp.nsg13_lv_pmos",
                "xmsrcn.nsg13_lv_pmos", "xmsrcp.nsg13_lv_pmos"]
 
@@ -59,7 +61,7 @@ def deck_body(vdd):
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
 xbias vdd vss vbp vbn vcp vcn vcm vcmi bias
-vinput insrc 0 {{vdd/2}}
+vinput insrc 0 {{vdd/2}} ac 1
 rinp insrc inp 1k
 rinn insrc inn 1k
 vrefp refpsrc 0 {{vdd/2 + 0.3}}
@@ -86,14 +88,7 @@ xota vdd vss vgp vgn outp outn cmc vbp vbn vcp vcn ota1
 xsc vdd vss inp inn refp refn d db vcmi vcm vbn ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vgp vgn outp outn cmc int1_sc
 
 * DC PATHS
-* Same operating point as the loop benches. The shunts are made noiseless so that only
-* the circuit's own devices reach the virtual grounds.
-eshuntp shuntp vgn vcm vcmi 1
-rshuntp outp shuntp 10meg noisy=0
-eshuntn shuntn vgp vcm vcmi 1
-rshuntn outn shuntn 10meg noisy=0
-esense sense 0 vol='v(vbn) + 10*((v(outp) + v(outn))/2 - v(vcm))'
-rsense sense cmc 1g noisy=0
+.include {ROOT / 'benches' / 'int1_dc_paths.spice'}
 
 .control
 set num_threads=1

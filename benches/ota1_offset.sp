@@ -9,7 +9,11 @@ xdut vdd 0 inp inn outp outn cmc vbp vbn vcp vcn ota1
 * so the differential input settles at minus the offset.
 einp inp vcmi outp outn -50
 einn inn vcmi outp outn 50
-ecmc cmc vbn vol='10*((v(outp)+v(outn))/2-v(vcm))'
+
+* COMMON-MODE SENSE
+* The sense is bounded to 0.3 V around vbn. Unbounded, the operating point can settle with
+* cmc tens of volts away, held there by the gate current of the devices on cmc.
+ecmc cmc 0 vol='v(vbn) + 0.3*tanh(333*((v(outp) + v(outn))/2 - v(vcm)))'
 
 .control
 set num_threads=1

@@ -15,37 +15,40 @@ xmwide6 nx core src vss sg13_lv_nmos w=20u l=1u
 xmwide7 nx core src vss sg13_lv_nmos w=20u l=1u
 xmwide8 nx core src vss sg13_lv_nmos w=20u l=1u
 xrcore src vss vss rppd w=1u l=49.5u ; 12.8 kOhm, 5 uA at tt
-xmmirror1 vbp vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=2 ; vbp unit, gm/ID 12 at L 1u, 0.84 uA/um -> 6u for 5 uA
-xmmirror2 cg vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=2
+xmmirror1 vbp vbp vdd vdd sg13_lv_pmos w=20u l=6u ng=2 ; vbp unit, gm/ID 9.5 at L 6u, 0.25 uA/um -> 20u for 5 uA
+xmmirror2 cg vbp vdd vdd sg13_lv_pmos w=20u l=6u ng=2
 
 * VBN UNIT
-xmvbnsrc vbn vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=2
-xmvbn vbn vbn vss vss sg13_lv_nmos w=2u l=1u ; vbn unit, gm/ID 13.5 at L 1u, 2.5 uA/um -> 2u for 5 uA
+xmvbnsrc vbn vbp vdd vdd sg13_lv_pmos w=20u l=6u ng=2
+xmvbn vbn vbn vss vss sg13_lv_nmos w=16u l=8u ng=2 ; vbn unit, gm/ID 14 at L 8u, 0.31 uA/um -> 16u for 5 uA
 
 * START-UP
 * The pull-up is always on and loses to the detector once vbn carries current, so the
 * kick also fires when the supply is already up and every node sits at zero.
 xmpullup kick vss vdd vdd sg13_lv_pmos w=0.15u l=10u
-xmdetect kick vbn vss vss sg13_lv_nmos w=2u l=1u
+xmdetect kick vbn vss vss sg13_lv_nmos w=4u l=1u ; holds kick below 30 mV at ss_cold, where vbn is 0.32 V
 xmkick vbp kick vss vss sg13_lv_nmos w=0.5u l=1u
 
 * CASCODE GATES
 * Each replica runs at its cascode's current density, so its source node sets the drain
-* voltage of the OTA current sources. That node mixes a vdd fraction with a PTAT drop,
-* because neither alone keeps 50 mV of saturation margin at both ss_cold and ff_hot.
-xmvcnsrc vcn vbp vdd vdd sg13_lv_pmos w=3u l=1u ; half a vbp unit, 2.5 uA
+* voltage of the OTA current sources. On the NMOS side that node sits on half a vbn unit,
+* so the sinks see nearly the drain voltage of the vbn unit and mirror it at every corner.
+* The resistor lifts the node 20 mV above vbn at ss_cold and 40 mV at ff_hot, which keeps the
+* sinks 50 mV out of triode when hot.
+xmvcnsrc vcn vbp vdd vdd sg13_lv_pmos w=10u l=6u ; half a vbp unit, 2.5 uA
 xmvcnrep vcn vcn ncs vss sg13_lv_nmos w=2.5u l=1u ; one finger of the OTA NMOS cascodes, 1 uA/um
-xrvcnlow ncs vss vss rppd w=0.5u l=98u ; 50 kOhm
-xrvcnhigh vdd ncs vss rppd w=0.5u l=685u ; 352 kOhm, ncs = 0.26 V at tt
-xmvcpsrc1 vcp vbn vcpmid vss sg13_lv_nmos w=2u l=1u ; two stacked vbn units, about 2.5 uA
-xmvcpsrc2 vcpmid vbn vss vss sg13_lv_nmos w=2u l=1u
+xmvcnlevel ncs ncs nlevel vss sg13_lv_nmos w=8u l=8u ; half a vbn unit
+xrvcnlevel nlevel vss vss rppd w=1u l=30u ; 7.8 kOhm
+
+xmvcpsrc1 vcp vbn vcpmid vss sg13_lv_nmos w=16u l=8u ng=2 ; two stacked vbn units, about 2.5 uA
+xmvcpsrc2 vcpmid vbn vss vss sg13_lv_nmos w=16u l=8u ng=2
 xmvcprep vcp vcp pcs vdd sg13_lv_pmos w=5u l=0.35u ng=2 ; two fingers of the OTA PMOS cascodes, 0.5 uA/um
 xrvcplow vdd pcs vss rppd w=0.5u l=98u ; 50 kOhm
-xrvcphigh pcs vss vss rppd w=0.5u l=685u ; 352 kOhm, pcs = vdd - 0.26 V at tt
+xrvcphigh pcs vss vss rppd w=0.5u l=486u ; 250 kOhm, pcs = vdd - 0.31 V at tt
 
 * COMMON-MODE DIVIDER
-* vcmi = vdd/4 because at ss_cold the table puts the PMOS pair at |Vgs| 0.52 V (gm/ID 17, L 1u),
-* which leaves its tail 0.29 V of drain voltage against 0.15 V of saturation voltage.
+* vcmi = vdd/4 leaves the OTA tails 0.4 V of drain voltage at ss_cold, and the ota1 input pair
+* 70 mV of saturation margin at ff_hot, where its |Vgs| falls to 0.15 V (gm/ID 22, L 0.5u).
 xrdiv1 vdd div vss rppd w=0.5u l=232u ; 119 kOhm each, 2.5 uA at tt
 xrdiv2 div vcm vss rppd w=0.5u l=232u
 xrdiv3 vcm vcmi vss rppd w=0.5u l=232u

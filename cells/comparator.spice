@@ -1,7 +1,15 @@
 .subckt comparator vdd vss yp yn phc d db
 
+* EVALUATION CLOCK
+* The StrongARM runs on phc delayed by about 2 ns on its falling edge, so the latch gates
+* below are shut before the reset starts.
+xdelay1n phcb phc vss vss sg13_lv_nmos w=0.5u l=2u ; gate_delay inv 0.5/1 L2 fo1, 0.7 ns fall and 1.9 ns rise
+xdelay1p phcb phc vdd vdd sg13_lv_pmos w=1u l=2u
+xdelay2n phcd phcb vss vss sg13_lv_nmos w=1u l=0.13u ; gate_delay inv 1/2 fo4, drives the tail and the reset gates
+xdelay2p phcd phcb vdd vdd sg13_lv_pmos w=2u l=0.13u
+
 * STRONGARM
-xtail tail phc vss vss sg13_lv_nmos w=8u l=0.13u ; as wide as the pair, so it takes little of the 0.54 V at ss_cold
+xtail tail phcd vss vss sg13_lv_nmos w=8u l=0.13u ; as wide as the pair, so it takes little of the 0.54 V at ss_cold
 xinp p1 yp tail vss sg13_lv_nmos w=8u l=0.13u ; ss_cold Vgs 0.54 V is gm/ID 20 at 3.65 uA/um, 30 uA per side at the start
 xinn p2 yn tail vss sg13_lv_nmos w=8u l=0.13u
 xlatnp outm outp p1 vss sg13_lv_nmos w=1u l=0.13u ; gate_delay inv 1/2 fo4 0.08 ns, regenerates in about 0.1 ns
@@ -10,10 +18,10 @@ xlatpp outm outp vdd vdd sg13_lv_pmos w=1u l=0.13u
 xlatpn outp outm vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * RESET
-xrstop outm phc vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xrston outp phc vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xrstip p1 phc vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xrstin p2 phc vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xrstop outm phcd vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xrston outp phcd vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xrstip p1 phcd vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xrstin p2 phcd vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * OUTPUT BUFFERS
 * Buffer both outputs before the latch. A latch input loads its StrongARM output with a gate
@@ -22,13 +30,22 @@ xbm1n bm outm vss vss sg13_lv_nmos w=0.5u l=0.13u ; gate_delay inv 0.5/1 fo4 0.0
 xbm1p bm outm vdd vdd sg13_lv_pmos w=1u l=0.13u
 xbp1n bp outp vss vss sg13_lv_nmos w=0.5u l=0.13u
 xbp1p bp outp vdd vdd sg13_lv_pmos w=1u l=0.13u
-xbm2n sb bm vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbm2p sb bm vdd vdd sg13_lv_pmos w=1u l=0.13u
-xbp2n rb bp vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbp2p rb bp vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* LATCH GATES
+* The latch inputs pass a decision only while phc is high. At reset the output that had
+* stayed high dips while the internal nodes precharge, and an open gate let that dip flip
+* the latch. phc shuts the gates before the delayed clock starts the reset.
+xbm2na sb bm sm vss sg13_lv_nmos w=1u l=0.13u ; gate_delay nand2 1/1, series pair twice the inverter width
+xbm2nb sm phc vss vss sg13_lv_nmos w=1u l=0.13u
+xbm2pa sb bm vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbm2pb sb phc vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbp2na rb bp sp vss sg13_lv_nmos w=1u l=0.13u
+xbp2nb sp phc vss vss sg13_lv_nmos w=1u l=0.13u
+xbp2pa rb bp vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbp2pb rb phc vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * SR LATCH
-* Both StrongARM outputs sit high during reset, so the NAND latch holds the last bit.
+* Both gates sit high while phc is low, so the NAND latch holds the last bit.
 xsdna d sb sd vss sg13_lv_nmos w=1u l=0.13u ; gate_delay nand2 1/1 fo4 0.1 ns, drives the flip-flop and 20 fF of DAC gates
 xsdnb sd db vss vss sg13_lv_nmos w=1u l=0.13u
 xsdpa d sb vdd vdd sg13_lv_pmos w=1u l=0.13u

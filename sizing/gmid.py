@@ -8,11 +8,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from moiremodulator.kit import ROOT, corners, model_header, run_ngspice  # noqa: E402
 
-LENGTHS_UM = [0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 2.0]
+LENGTHS_UM = [0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 2.0, 4.0, 6.0, 8.0]
 WIDTH_UM = 10.0
 VDS = 0.4
 VGS_STEP = 0.005
-TARGETS = [5, 8, 10, 12, 15, 18, 20]
+TARGETS = [5, 8, 10, 12, 15, 18, 20, 25, 30]
 FIELDS = ["gm", "ids", "gds", "cgg", "vdss", "vth"]
 
 

@@ -82,7 +82,42 @@ Each entry gives what failed, the cause and the fix.
 - Cause: the references and the DAC were active from the first cycle, before the bias and the common mode had settled.
 - Fix: a warm-up with the references at mid-supply and the DAC active from cycle 3, the references released at cycle 36, then the -FS/6 cycle and the 2 FS step.
 
-## Time step stalled at the reference pin
-- What: whole-modulator runs with a 50 ns step cap stopped with "timestep too small" at node refp, at clock edges 30 to 75 us into the run, and during the supply ramp with default vntol and abstol.
-- Cause: not found. 0.1 Ohm of series resistance on the 10 nF pin capacitors and a start at time zero did not cure it.
-- Fix: a 20 ns step cap with trtol 10, which ran 80 us cleanly (see the next failure for its CPU cost).
+## Time step stalled at the reference pins
+- What: whole-modulator runs stopped with "timestep too small" at node refp or refn, at clock edges 30 to 150 us into the run, and once during the supply ramp.
+- Cause: gear integration with the loosened tolerances of the transient benches. The same event passed with trapezoidal integration, with trtol 7 or with abstol 1 pA. 0.1 Ohm of series resistance on the 10 nF pin capacitors, a start at time zero and a 20 ns step cap did not cure it alone.
+- Fix: trapezoidal integration (the ngspice default) for the transient benches, with a 20 ns step cap. It was also the fastest of the variants tried (137 s against 193 to 248 s for 46 us of the sine run).
+
+## ota1 flicker noise six times its budget
+- What: the first ota1 gave 24.4 uV of input-referred flicker noise from 1 Hz to 1 kHz at tt (27.1 uV at ff_hot), so the noise bench read 25.1 uV against 10 uV.
+- Cause: sinks and sources at L 1 um with a high gm, and an input pair of only 80 um x 1 um. The NMOS sinks gave 45% of the flicker, the PMOS sources 29% and the pair 24%.
+- Fix: input pair 900 um x 0.5 um (beta stays 0.78), sinks at L 8 um and sources and tail at L 6 um, with the bias unit devices moved to the same lengths. The noise bench now reads 7.1, 6.2 and 8.3 uV at tt, ss_cold and ff_hot.
+
+## Operating point held by gate current
+- What: with an unbounded cmc sense, .op settled with cmc tens of volts off and reported it as a solution.
+- Cause: gate current of the sinks balanced the ideal sense.
+- Fix: a bounded common-mode sense in the offset bench and the scratch benches.
+
+## Start-up kick half on at ss_cold
+- What: the start-up kick node sat at 0.38 V at ss_cold with the reference running.
+- Cause: the longer vbn unit lowered vbn to 0.32 V, and the detector lost to the always-on pull-up.
+- Fix: a wider detector (4 um x 1 um).
+
+## Input pair near triode at ff_hot
+- What: the ota1 input pair sat 46 mV from saturation at ff_hot.
+- Cause: its |Vgs| drops to 0.15 V at the large width and high temperature, so the fold node was too high.
+- Fix: the NMOS cascode gate replica sits on half a vbn unit plus 7.8 kOhm, so the fold nodes follow vbn.
+
+## cmc 30 mV off vbn at ff_hot
+- What: with the common-mode loop closed, cmc settled 30 mV from vbn at ff_hot, which would move the x1 common mode as much.
+- Cause: the drain voltage of the sinks did not match that of the vbn unit, and whole sinks on cmc carried 20 pF and 3 nA of gate leakage.
+- Fix: each sink is 10.8 fixed vbn units plus one unit on cmc, with the fold nodes tracking vbn.
+
+## Comparator decisions lost after they were made
+- What: in whole-modulator runs about one decision in seven was reversed, with y as large as 380 mV, and x1 swung to 96% of full scale on the sine. The same event stalled the time step at the reference pins.
+- Cause: the StrongARM stayed in evaluation through phase 2, so the summer reset on ph2d drove its regenerated outputs through the balanced state and flipped the SR latch. With the reset moved earlier, the reset itself flipped the latch: the output that had stayed high dips while the internal nodes precharge.
+- Fix: phc is high only from ph1 falling to ph2 rising, well before the summer reset, and the latch inputs are NAND gates that pass a decision only while phc is high.
+
+## Loose solver tolerances corrupted the latches
+- What: with reltol 1e-3, vntol 10 uV, abstol 100 pA and trtol 10, the comparator's SR latch flipped at the comparator reset with both latch inputs held high, and small decisions came out wrong.
+- Cause: the solver stepped over the reset edge in three points 0.6 ns apart, so the latch state was not resolved. The flips were numerical.
+- Fix: ngspice's default tolerances with trapezoidal integration and a 20 ns step cap for the whole-modulator benches. The comparator keeps its latch gates, which close before the reset in any case.

@@ -1,0 +1,58 @@
+# moiremodulator datasheet
+
+moiremodulator is a second-order, one-bit, fully differential switched-capacitor delta-sigma
+modulator with input feedforward. It converts a differential input around half the supply into
+a bit stream at 1.024 MHz for a decimation filter with an oversampling ratio of 512.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.08 to 1.32 V |
+| vss | supply | ground |
+| inp, inn | input | differential input, common mode vdd/2, full scale +-0.6 V differential |
+| refp, refn | input | reference, vdd/2 + 0.3 V and vdd/2 - 0.3 V, decoupled with 10 nF at the pins |
+| clk | input | 1.024 MHz clock; high is phase 1 |
+| d, db | output | the bit and its complement; d high subtracts the reference |
+
+The bit changes within 30 ns after the falling clock edge and is stable until the next falling
+edge, so the first register of the decimator takes it on the rising edge.
+
+## Operation
+
+During phase 1 the bottom plates of Cs1 track the input while their top plates sit at vcmi, and
+the summer's bottom plates track the input and both integrator outputs. After ph1 falls the
+comparator decides on the summer's top node, which holds y = u + 12 x1 + 24 x2 until ph2d. In
+phase 2 the top plates of Cs1 join the virtual grounds of ota1, and on ph2d the bottom plates
+move to refp or refn by the bit. Integrator 2 takes x1 on Cs2 in phase 1 and adds k2 x1 in
+phase 2.
+
+| Coefficient | Value | Capacitors |
+|---|---|---|
+| k1 | 1/6 | Cs1 : Ci1 = 4 : 24 units of 0.5 pF per side |
+| k2 | 1/4 | Cs2 : Ci2 = 2 : 8 units of 0.125 pF per side |
+| summer u : x1 : x2 | 1 : 12 : 24 | units of 25 fF |
+
+## Blocks
+
+| Cell | Contents |
+|---|---|
+| bias | cascoded beta-multiplier reference with an rppd resistor and a start-up branch; OTA bias and cascode gates; vcm = vdd/2 and vcmi = vdd/4 from an rppd divider |
+| clkgen | two-phase non-overlapping clock with delayed phases and complements, and the comparator clock phc |
+| ota1, ota2 | fully differential folded-cascode OTAs with PMOS input pairs |
+| int1_sc, int2_sc | capacitor arrays, switches, DAC drivers (int1_sc) and switched-capacitor common-mode feedback |
+| summer | passive capacitive summer with its reset switches |
+| comparator | StrongARM latch with buffered outputs and a NAND SR latch |
+
+## Performance
+
+PERFORMANCE_TABLE
+
+## Plots
+
+The plots are drawn by scripts/plots.py from the run folders of `signoff sim` (modulator_sine and
+startup at tt).
+
+![First-integrator output for a -3 dBFS sine](plots/sine_swing.png)
+
+![Start-up](plots/startup.png)
