@@ -28,6 +28,9 @@ rinn inn_source inn 1k
 xdut vdd vss inp inn refp refn clk d db modulator
 
 * FIRST DECIMATOR REGISTER
-* The register has a supply of its own to keep it out of the supply-pin power.
+* The register has a supply of its own to keep it out of the supply-pin power. It is held in
+* reset until the supply is up, as the decimator will be, because a latch resolving on the
+* ramp stalled the time step.
 vreg vreg 0 pwl(0 0 {tramp} {vdd})
-xreg q qb clk d vreg vreg 0 sg13g2_dfrbp_1
+vregreset register_reset 0 pwl(0 0 {tramp + 1u} 0 {tramp + 1.01u} {vdd})
+xreg q qb clk d register_reset vreg 0 sg13g2_dfrbp_1

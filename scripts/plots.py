@@ -32,7 +32,8 @@ def sine_swing():
 
     figure, axis = plt.subplots(figsize=(7, 3.2), dpi=110)
     micro = (time[window] - edges[0]) * 1e6
-    axis.plot(micro, u[window], color="0.6", linewidth=1, label="input u")
+    axis.plot((falls - edges[0]) * 1e6, measure.sample_before(time, u, falls, 2e-9), color="0.6",
+              linewidth=1, label="input u, sampled")
     axis.plot(micro, x1[window], color="tab:blue", linewidth=0.4, alpha=0.5, label="x1, continuous")
     axis.plot((falls - edges[0]) * 1e6, measure.sample_before(time, x1, falls, 2e-9), ".",
               color="tab:blue", markersize=2.5, label="x1, sampled before ph1 falls")

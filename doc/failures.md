@@ -83,9 +83,9 @@ Each entry gives what failed, the cause and the fix.
 - Fix: a warm-up with the references at mid-supply and the DAC active from cycle 3, the references released at cycle 36, then the -FS/6 cycle and the 2 FS step.
 
 ## Time step stalled at the reference pins
-- What: whole-modulator runs stopped with "timestep too small" at node refp or refn, at clock edges 30 to 150 us into the run, and once during the supply ramp.
-- Cause: gear integration with the loosened tolerances of the transient benches. The same event passed with trapezoidal integration, with trtol 7 or with abstol 1 pA. 0.1 Ohm of series resistance on the 10 nF pin capacitors, a start at time zero and a 20 ns step cap did not cure it alone.
-- Fix: trapezoidal integration (the ngspice default) for the transient benches, with a 20 ns step cap. It was also the fastest of the variants tried (137 s against 193 to 248 s for 46 us of the sine run).
+- What: whole-modulator runs stopped with "timestep too small" at node refp or refn, at clock edges 30 to 150 us into the run.
+- Cause: each stall came about 20 ns after ph1 fell, at the summer reset, where the comparator was driven through its balanced state (see the lost decisions below). 0.1 Ohm of series resistance on the 10 nF pin capacitors, a start at time zero and other step caps did not cure it.
+- Fix: the comparator is in reset before the summer resets. The stalls were not seen again.
 
 ## ota1 flicker noise six times its budget
 - What: the first ota1 gave 24.4 uV of input-referred flicker noise from 1 Hz to 1 kHz at tt (27.1 uV at ff_hot), so the noise bench read 25.1 uV against 10 uV.
@@ -120,4 +120,9 @@ Each entry gives what failed, the cause and the fix.
 ## Loose solver tolerances corrupted the latches
 - What: with reltol 1e-3, vntol 10 uV, abstol 100 pA and trtol 10, the comparator's SR latch flipped at the comparator reset with both latch inputs held high, and small decisions came out wrong.
 - Cause: the solver stepped over the reset edge in three points 0.6 ns apart, so the latch state was not resolved. The flips were numerical.
-- Fix: ngspice's default tolerances with trapezoidal integration and a 20 ns step cap for the whole-modulator benches. The comparator keeps its latch gates, which close before the reset in any case.
+- Fix: ngspice's default tolerances with a 20 ns step cap for the whole-modulator benches. The comparator keeps its latch gates, which close before the reset in any case.
+
+## Register lost its data under trapezoidal integration
+- What: with trapezoidal integration the kit flip-flop in comparator_decision kept q high through every cycle, and in the sine run the register bits differed from the comparator's bits.
+- Cause: the master latch flipped at the rising clock edge in the solution. With gear integration at the same tolerances the same deck gave no bit error, and the flip-flop alone worked with either method.
+- Fix: gear integration for every bench.
