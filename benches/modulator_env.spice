@@ -8,10 +8,8 @@ vrefp refp_source 0 pwl(0 0 {tramp} {vdd/2 + 0.3})
 vrefn refn_source 0 pwl(0 0 {tramp} {vdd/2 - 0.3})
 rrefp refp_source refp 50
 rrefn refn_source refn 50
-crefp refp esrp 10n
-crefn refn esrn 10n
-resrp esrp 0 0.1
-resrn esrn 0 0.1
+crefp refp 0 10n
+crefn refn 0 10n
 
 * CLOCK
 vclk clk_source 0 pulse(0 {vdd} {tclock} 1n 1n {period/2 - 1n} {period})

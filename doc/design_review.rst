@@ -44,13 +44,17 @@ requirement was eased. A second reading of the plan added the last three rows.
      - The summer reset on ph2 shorted the comparator input 2 to 5 ns into its decision.
      - High
      - The summer holds y on its floating top node until ph2d and resets on ph2d.
-     - ``modulator_dc`` at ss_cold; ``comparator_decision`` (recorded design check, 1 mV at ss_cold)
+     - ``modulator_dc`` at ss_cold; ``comparator_decision`` (recorded design check, 1 mV at ss_cold).
+       The comparator now also resets on ph2 rising, well before ph2d, because an evaluating
+       comparator lost its decision at the summer reset.
    * - 5
      - In .op every capacitor is open, so the loop and noise benches linearise an OTA sitting
        at a rail. The phase-1 hold state crosses near 35 MHz, higher than phase 2.
      - High
-     - Each Ci gets a 1 GOhm shunt and cmc a 1 GOhm common-mode sense. No figure is printed
-       unless the operating point holds. Margins are the lower of the two phases.
+     - Each Ci gets a 1 GOhm shunt and cmc a 1 GOhm common-mode sense. The shunt sources also
+       hold the virtual-ground common mode at vcmi, because switch leakage (7 nA at ff_hot)
+       would otherwise lift it by volts. No figure is printed unless the operating point
+       holds. Margins are the lower of the two phases.
      - ``int1_loop``, ``int2_loop``, ``noise`` at every corner
    * - 6
      - The planted Cs1 fault (one unit instead of four) was expected to fail the model's sndr

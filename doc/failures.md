@@ -48,9 +48,9 @@ Each entry gives what failed, the cause and the fix.
 - Fix: cmc tied to vbn in that check. Loop benches limit or filter their ideal common-mode sense.
 
 ## Whole-modulator run far over its CPU budget
-- What: the first 256-cycle conversion at tt took 20 CPU-minutes with reltol 1e-4 and a 10 ns maximum step, against a 10-minute budget.
-- Cause: about 4.6 s of CPU for each clock cycle. Device evaluation of the 280 PSP transistors took 90% of it, and the 10 ns step cap alone forced about 100 points a cycle in the flat parts of the cycle.
-- Fix: reltol 1e-3, vntol 10 uV and abstol 100 pA for the transient benches, and a 50 ns step cap (100 ns failed with a time step too small at the reference pins). On 44 us of the run the CPU time fell from 141 s to 75 s. Benches that resolve 0.1% settling set their own tighter tolerances.
+- What: the first 256-cycle conversion at tt took 20 CPU-minutes with reltol 1e-4 and a 10 ns step cap, against a 10-minute budget.
+- Cause: device evaluation of the 280 PSP transistors took 90% of the time, and the first clock generator, with long-channel delay chains, about half of all time points and Newton iterations.
+- Fix, in part: a clock generator of 34 transistors with RC delays, which cut the CPU time of a 44 us run by about 35%. Looser tolerances and a larger step cap were tried and dropped, because they corrupted latches or stalled the time step (see below). With gear integration, default tolerances and a 10 ns step cap a run still takes about 20 CPU-minutes, which stays on the pending list.
 
 ## Bit-dependent charge from the DAC into Ci1
 - What: a scratch run showed a 3% reference error in integrator 1.
@@ -84,8 +84,8 @@ Each entry gives what failed, the cause and the fix.
 
 ## Time step stalled at the reference pins
 - What: whole-modulator runs stopped with "timestep too small" at node refp or refn, at clock edges 30 to 150 us into the run.
-- Cause: each stall came about 20 ns after ph1 fell, at the summer reset, where the comparator was driven through its balanced state (see the lost decisions below). 0.1 Ohm of series resistance on the 10 nF pin capacitors, a start at time zero and other step caps did not cure it.
-- Fix: the comparator is in reset before the summer resets. The stalls were not seen again.
+- Cause: two causes were found. Early stalls came about 20 ns after ph1 fell, at the summer reset, where the comparator was driven through its balanced state (see the lost decisions below). Later ones came from 0.1 Ohm of series resistance that had been put on the 10 nF pin capacitors: the same runs went through with the capacitor straight on the pin.
+- Fix: the comparator is in reset before the summer resets, the pin capacitors have no series resistance, the decimator register is held in reset through the supply ramp (its latch resolving at power-up stalled one run at 7 us), and the transient benches use a 10 ns step cap. Changes to trtol, itl4, gmin, chgtol or cshunt did not help.
 
 ## ota1 flicker noise six times its budget
 - What: the first ota1 gave 24.4 uV of input-referred flicker noise from 1 Hz to 1 kHz at tt (27.1 uV at ff_hot), so the noise bench read 25.1 uV against 10 uV.
@@ -120,7 +120,7 @@ Each entry gives what failed, the cause and the fix.
 ## Loose solver tolerances corrupted the latches
 - What: with reltol 1e-3, vntol 10 uV, abstol 100 pA and trtol 10, the comparator's SR latch flipped at the comparator reset with both latch inputs held high, and small decisions came out wrong.
 - Cause: the solver stepped over the reset edge in three points 0.6 ns apart, so the latch state was not resolved. The flips were numerical.
-- Fix: ngspice's default tolerances with a 20 ns step cap for the whole-modulator benches. The comparator keeps its latch gates, which close before the reset in any case.
+- Fix: ngspice's default tolerances for the whole-modulator benches. The comparator keeps its latch gates, which close before the reset in any case.
 
 ## Register lost its data under trapezoidal integration
 - What: with trapezoidal integration the kit flip-flop in comparator_decision kept q high through every cycle, and in the sine run the register bits differed from the comparator's bits.
