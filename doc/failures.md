@@ -50,7 +50,7 @@ Each entry gives what failed, the cause and the fix.
 ## Whole-modulator run far over its CPU budget
 - What: the first 256-cycle conversion at tt took 20 CPU-minutes with reltol 1e-4 and a 10 ns step cap, against a 10-minute budget.
 - Cause: device evaluation of the 280 PSP transistors took 90% of the time, and the first clock generator, with long-channel delay chains, about half of all time points and Newton iterations.
-- Fix, in part: a clock generator of 34 transistors with RC delays, which cut the CPU time of a 44 us run by about 35%. Looser tolerances and a larger step cap were tried and dropped, because they corrupted latches or stalled the time step (see below). With gear integration, default tolerances and a 10 ns step cap a run still takes about 20 CPU-minutes, which stays on the pending list.
+- Fix, in part: a clock generator of 34 transistors with RC delays, which cut the CPU time of a 44 us run by about 35%. Looser tolerances and a larger step cap were tried and dropped, because they corrupted latches or stalled the time step (see below). With gear integration, default tolerances and the 5 ns step cap that robustness needs, a run takes well over 10 CPU-minutes, which stays on the pending list.
 
 ## Bit-dependent charge from the DAC into Ci1
 - What: a scratch run showed a 3% reference error in integrator 1.
@@ -85,7 +85,7 @@ Each entry gives what failed, the cause and the fix.
 ## Time step stalled at the reference pins
 - What: whole-modulator runs stopped with "timestep too small" at node refp or refn, at clock edges 30 to 150 us into the run.
 - Cause: two causes were found. Early stalls came about 20 ns after ph1 fell, at the summer reset, where the comparator was driven through its balanced state (see the lost decisions below). Later ones came from 0.1 Ohm of series resistance that had been put on the 10 nF pin capacitors: the same runs went through with the capacitor straight on the pin.
-- Fix: the comparator is in reset before the summer resets, the pin capacitors have no series resistance, the decimator register is held in reset through the supply ramp (its latch resolving at power-up stalled one run at 7 us), and the transient benches use a 10 ns step cap. Changes to trtol, itl4, gmin, chgtol or cshunt did not help.
+- Fix: the comparator is in reset before the summer resets, the pin capacitors have no series resistance, the decimator register is held in reset through the supply ramp (its latch resolving at power-up stalled one run at 7 us), and the transient benches use a 5 ns step cap. The 10 ns cap still stalled three of eleven runs in a clean-clone CI run, at 31 to 72 us. reltol 1e-4 also ran through those events but more slowly. Changes to trtol, itl4, gmin, chgtol or cshunt did not help.
 
 ## ota1 flicker noise six times its budget
 - What: the first ota1 gave 24.4 uV of input-referred flicker noise from 1 Hz to 1 kHz at tt (27.1 uV at ff_hot), so the noise bench read 25.1 uV against 10 uV.
