@@ -46,7 +46,29 @@ phase 2.
 
 ## Performance
 
-PERFORMANCE_TABLE
+All figures are from the schematic (estimated wire loads, computed junction areas), from the
+clean-clone CI run of 2026-12-23 unless marked "sim" (a `signoff sim` run with a 20 ns step cap).
+Blank cells were not measured: the whole-modulator runs stop in ngspice at ss_cold.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| sinc2 mean error at -0.5 / +0.1 / +0.5 of full scale (%) | 0.024 / 0.0048 (sim) / 0.012 | | 0.375 at +0.5 | 1 |
+| supply-pin power (uW) | 199.9 | | 288.8 | 300 at tt |
+| sampled x1 peak, -3 dBFS 4 kHz sine (% of full scale) | 25.7 | | 23.3 | 35 |
+| integrator 1 settling to 0.1 % from ph2d (ns) | 65.2 | 92.4 | 52.4 | 200 |
+| integrator 1 output excursion after ph2d (mV, sim) | 491 | 457 | 469 | reported |
+| integrator 1 phase margin, differential / common mode (deg) | 69.6 / 90.9 | 69.7 / 90.0 | 68.6 / 90.8 | 60 |
+| integrator 2 phase margin, differential / common mode (deg) | 82.1 / 75.0 | 88.9 / 77.0 | 79.9 / 72.2 | 60 |
+| in-band input-referred noise, estimate (uVrms) | 7.09 | 6.23 | 8.28 | 10 |
+| of which kT/C / ota1 flicker / ota1 sampled white (uVrms) | 4.01 / 4.44 / 3.81 | 3.37 / 4.00 / 3.39 | 4.87 / 5.00 / 4.45 | |
+| reference start-up, slower of ramp and release (us) | 0.41 | 0.44 (sim) | 4.81 | 20 |
+| output common-mode error after start-up (mV) | 3.5 | 2.3 (sim) | 3.4 | 30 |
+| ota1 input offset, 30 mismatch samples, mean +-3 sigma (mV) | -0.71 to +0.60 | | | reported |
+| clock generator power (uW, clkgen_phases) | 3.0 | 1.95 | 6.7 | |
+
+The noise figure is an estimate: ngspice has no periodic noise analysis, so the OTA part is
+the .noise of ota1 in its phase-2 network at the virtual grounds, with the part below 1 kHz
+taken directly and the rest folded by 1/OSR, and kT/C is 4kT/(Cs1 OSR) from the netlist's Cs1.
 
 ## Plots
 
