@@ -37,7 +37,7 @@ with a 20 ns step cap (26.5%).
 
 The figures below come from the schematic (estimated wire loads, computed junction areas).
 "CI" is the `signoff run` of a clean-clone `.ci/run` on 2026-12-23 with the committed
-benches (gear integration, 5 ns step cap on the whole-modulator runs), which took 1651 s of
+benches (gear integration, 5 ns step cap on the whole-modulator runs), which took 1258 s of
 wall time on 8 cores. "sim" is a `signoff sim` run of the same bench with a 20 ns step cap.
 No layout is drawn yet and the Python model is not built.
 
