@@ -8,12 +8,13 @@ vinp inp_source 0 pwl(0 0 {tramp} {vdd/2 + 0.3*dcin})
 vinn inn_source 0 pwl(0 0 {tramp} {vdd/2 - 0.3*dcin})
 
 * The script keeps the last 256 cycles.
-.tran 1n {tstop} 0 5n
+.tran 1n {tstop} 0 20n
 
 .control
 set num_threads=1
-save v(clk) v(q) v(xdut.ph1) v(xdut.x1p) v(xdut.x1n) v(vdd) i(vdd)
+set probes = ( v(clk) v(q) v(d) v(xdut.ph1) v(xdut.ph2) v(xdut.phc) v(xdut.xint1.xsc.dacp) v(xdut.xint1.xsc.dacn) v(xdut.x1p) v(xdut.x1n) v(vdd) i(vdd) )
+save $probes
 run
-wrdata modulator_dc.txt v(clk) v(q) v(xdut.ph1) v(xdut.x1p) v(xdut.x1n) v(vdd) i(vdd)
+wrdata modulator_dc.txt $probes
 .endc
 .end

@@ -12,7 +12,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     level = float(os.environ["SIGNOFF_DCIN"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    trace = measure.read_wrdata(folder / "modulator_dc.txt", ["clk", "q", "ph1", "x1p", "x1n", "vdd", "idd"])
+    trace = measure.read_wrdata(folder / "modulator_dc.txt", ["clk", "q", "d", "ph1", "ph2", "phc", "dacp", "dacn", "x1p", "x1n", "vdd", "idd"])
     time = trace["time"]
     edges = measure.last_cycles(time, trace["clk"], vdd / 2, CYCLES)
     start, stop = edges[0], edges[-1]

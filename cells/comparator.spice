@@ -46,19 +46,29 @@ xbp2pb rb phc vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * SR LATCH
 * Both gates sit high while phc is low, so the NAND latch holds the last bit.
-xsdna d sb sd vss sg13_lv_nmos w=1u l=0.13u ; gate_delay nand2 1/1 fo4 0.1 ns, drives the flip-flop and 20 fF of DAC gates
-xsdnb sd db vss vss sg13_lv_nmos w=1u l=0.13u
-xsdpa d sb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xsdpb d db vdd vdd sg13_lv_pmos w=1u l=0.13u
-xrdna db rb rd vss sg13_lv_nmos w=1u l=0.13u
-xrdnb rd d vss vss sg13_lv_nmos w=1u l=0.13u
-xrdpa db rb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xrdpb db d vdd vdd sg13_lv_pmos w=1u l=0.13u
+xsdna latch sb sd vss sg13_lv_nmos w=1u l=0.13u ; gate_delay nand2 1/1 fo4 0.1 ns
+xsdnb sd latchb vss vss sg13_lv_nmos w=1u l=0.13u
+xsdpa latch sb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xsdpb latch latchb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xrdna latchb rb rd vss sg13_lv_nmos w=1u l=0.13u
+xrdnb rd latch vss vss sg13_lv_nmos w=1u l=0.13u
+xrdpa latchb rb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xrdpb latchb latch vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* OUTPUT DRIVERS
+* The DAC drivers switch on ph2d and kick d through their gate capacitance. Driving d and db
+* from inverters keeps that kick off the latch nodes, where it once reversed a decision.
+xdrvdn d latchb vss vss sg13_lv_nmos w=2u l=0.13u ; gate_delay inv 2/4 into 30 fF, 0.1 ns at ss_cold
+xdrvdp d latchb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdrvbn db latch vss vss sg13_lv_nmos w=2u l=0.13u
+xdrvbp db latch vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * WIRE LOADS
 xwop outp vss cparasitic c=2f
 xwom outm vss cparasitic c=2f
 xwp1 p1 vss cparasitic c=1f
 xwp2 p2 vss cparasitic c=1f
+xwl latch vss cparasitic c=1f
+xwlb latchb vss cparasitic c=1f
 
 .ends comparator
