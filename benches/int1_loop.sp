@@ -47,6 +47,25 @@ iprobec 0 cmc dc 0 ac 0
 * DC PATHS
 .include benches/int1_dc_paths.spice
 
+* NEXT STAGE
+* Integrator 2 and the summer load x1 as in the modulator, with the comparator held in reset.
+* Integrator 2 gets the same DC paths as integrator 1, so its OTA sits at its working point,
+* and the summer's floating top node gets 1 GOhm to vcm, without which .op settled with x1
+* 160 mV off vcm in the phase-1 configuration.
+.include cells/int2.spice
+xint2 vdd vss outp outn vbp vbn vcp vcn vcm vcmi ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db x2p x2n int2
+eshunt2p shunt2p xint2.vgn vol='v(vcm) - v(vcmi) + 1e4*((v(xint2.vgp) + v(xint2.vgn))/2 - v(vcmi))'
+rshunt2p x2p shunt2p 1g noisy=0
+eshunt2n shunt2n xint2.vgp vol='v(vcm) - v(vcmi) + 1e4*((v(xint2.vgp) + v(xint2.vgn))/2 - v(vcmi))'
+rshunt2n x2n shunt2n 1g noisy=0
+esense2 sense2 0 vol='v(vbn) + 100*((v(x2p) + v(x2n))/2 - v(vcm))'
+rsense2 sense2 xint2.cmc 1g noisy=0
+xsummer vdd vss inp inn outp outn x2p x2n vcm ph1d ph1db ph2d ph2db yp yn summer
+vphc phc 0 0
+xcomparator vdd vss yp yn phc d_comparator db_comparator comparator
+ryp yp vcm 1g noisy=0
+ryn yn vcm 1g noisy=0
+
 .control
 set num_threads=1
 set devices = ( xmtail.nsg13_lv_pmos xminp.nsg13_lv_pmos xminn.nsg13_lv_pmos xmsinkn.nsg13_lv_nmos xmsinkp.nsg13_lv_nmos xmtrimn.nsg13_lv_nmos xmtrimp.nsg13_lv_nmos xmncasn.nsg13_lv_nmos xmncasp.nsg13_lv_nmos xmpcasn.nsg13_lv_pmos xmpcasp.nsg13_lv_pmos xmsrcn.nsg13_lv_pmos xmsrcp.nsg13_lv_pmos )

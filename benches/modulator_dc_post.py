@@ -29,6 +29,13 @@ def main():
     print(measure.figure_line("int1_dc_swing_pct", swing / measure.FULL_SCALE * 100))
     print(measure.figure_line("swing_samples", samples))
 
+    # BIT PATH
+    changes, dip, misses, cycles = measure.bit_path(time, trace, vdd / 2, start, stop)
+    print(measure.figure_line("d_changes", changes))
+    print(measure.figure_line("d_dip_mv", dip * 1e3))
+    print(measure.figure_line("register_misses", misses))
+    print(measure.figure_line("register_cycles", cycles))
+
     # SUPPLY POWER
     power = measure.mean_over(time, -trace["vdd"] * trace["idd"], start, stop)
     print(measure.figure_line("supply_uw", power * 1e6))

@@ -68,6 +68,14 @@ wrdata modulator_sine.txt {probes}
     print(measure.figure_line("x2_step_error_pct", step_error / measure.FULL_SCALE * 100))
     print(measure.figure_line("bit_errors", wrong))
     print(measure.figure_line("clear_decisions", clear))
+
+    # BIT PATH
+    changes, dip, misses, cycles = measure.bit_path(time, trace, threshold, start, stop)
+    print(measure.figure_line("d_changes", changes))
+    print(measure.figure_line("d_dip_mv", dip * 1e3))
+    print(measure.figure_line("register_misses", misses))
+    print(measure.figure_line("register_cycles", cycles))
+
     register = measure.bits_from_register(time, trace["q"], time, trace["clk"], threshold, start, CYCLES)
     print(measure.figure_line("mean", measure.sinc2_mean(register)))
 

@@ -226,3 +226,100 @@ def loop_consistency(u, x1, x2, bits, k2, weights, margin):
     clear = np.abs(decision) > margin
     wrong = np.count_nonzero(np.sign(decision[clear]) != signs[clear])
     return float(step_error), int(wrong), int(np.count_nonzero(clear))
+
+
+# BIT PATH
+
+def stray_changes(t, v, opens, closes, threshold):
+    """Check that v holds still between its windows, cycle by cycle.
+
+    Window i runs from opens[i] to closes[i], and v must not cross threshold from closes[i]
+    to opens[i + 1]. Returns (number of such intervals in which it crosses, largest move of v
+    from its value at closes[i] inside any of them, in volts).
+    """
+    t, v = _as_trace(t, v)
+    opens = np.asarray(opens, dtype=float)
+    closes = np.asarray(closes, dtype=float)
+    if len(opens) < 2 or len(opens) != len(closes):
+        raise ValueError("need at least two windows, each with an open and a close")
+    if np.any(closes <= opens) or np.any(opens[1:] <= closes[:-1]):
+        raise ValueError("windows must be ordered and must not overlap")
+    if opens[0] < t[0] or opens[-1] > t[-1]:
+        raise ValueError("a window lies outside the trace")
+    count, largest = 0, 0.0
+    for start, stop in zip(closes[:-1], opens[1:]):
+        inside = (t > start) & (t < stop)
+        times = np.concatenate(([start], t[inside], [stop]))
+        values = np.interp(times, t, v)
+        above = values > threshold
+        if np.any(above != above[0]):
+            count += 1
+        largest = max(largest, float(np.max(np.abs(values - values[0]))))
+    return count, largest
+
+
+def dac_bits(t, positive, negative, times, threshold, lead=2e-9):
+    """The bit the DAC applied before each of times: 1, 0, or -1 where both switch drives agree."""
+    high = sample_before(t, positive, times, lead) > threshold
+    low = sample_before(t, negative, times, lead) > threshold
+    return np.where(high & ~low, 1, np.where(low & ~high, 0, -1))
+
+
+def register_misses(applied, registered):
+    """Cycles in which the register holds another bit than the DAC applied (or the DAC none)."""
+    applied = np.asarray(applied)
+    registered = np.asarray(registered)
+    if applied.ndim != 1 or len(applied) == 0 or applied.shape != registered.shape:
+        raise ValueError("bit records must be non-empty and of one length")
+    if not set(np.unique(applied).tolist()) <= {-1, 0, 1}:
+        raise ValueError("applied bits must be 0, 1 or -1")
+    if not set(np.unique(registered).tolist()) <= {0, 1}:
+        raise ValueError("registered bits must be 0 or 1")
+    return int(np.count_nonzero(applied != registered))
+
+
+def bit_path(time, trace, threshold, start, stop, lead=2e-9):
+    """Bit-path counts of a whole-modulator run between start and stop.
+
+    trace holds clk, ph1, ph2, d, q, dacp and dacn against time. The comparator may move d
+    from each falling edge of ph1 to the next rising edge of ph2. The DAC bit is read before
+    each rising clock edge, where the register takes d, and the register's q before the
+    following falling edge. Returns (cycles in which d changes outside its window, largest
+    move of d there in volts, cycles in which q differs from the DAC's bit, cycles checked).
+    """
+    opens = crossings(time, trace["ph1"], threshold, rising=False)
+    opens = opens[(opens >= start) & (opens < stop)]
+    rises = crossings(time, trace["ph2"], threshold, rising=True)
+    closes = np.array([rises[rises > edge][0] if np.any(rises > edge) else np.nan for edge in opens])
+    if len(opens) < 2 or not np.all(np.isfinite(closes)):
+        raise ValueError("no complete comparator window in the record")
+    changes, dip = stray_changes(time, trace["d"], opens, closes, threshold)
+
+    rising = crossings(time, trace["clk"], threshold, rising=True)
+    falling = crossings(time, trace["clk"], threshold, rising=False)
+    rising = rising[(rising > start + lead) & (rising < stop) & (rising < falling[-1])]
+    if len(rising) == 0:
+        raise ValueError("no rising clock edge in the record")
+    following = np.array([falling[falling > edge][0] for edge in rising])
+    applied = dac_bits(time, trace["dacp"], trace["dacn"], rising, threshold, lead)
+    registered = (sample_before(time, trace["q"], following, lead) > threshold).astype(int)
+    return changes, dip, register_misses(applied, registered), len(rising)
+
+
+# COMPARATOR
+
+def trip_point(levels, bits):
+    """Input level at which a ramp's decisions change from 0 to 1: midway between the last 0 and the first 1."""
+    levels = np.asarray(levels, dtype=float)
+    bits = np.asarray(bits)
+    if levels.ndim != 1 or len(levels) < 2 or levels.shape != bits.shape:
+        raise ValueError("levels and bits must be records of one length, at least two")
+    if not np.all(np.isfinite(levels)) or not set(np.unique(bits).tolist()) <= {0, 1}:
+        raise ValueError("levels must be finite and bits 0 or 1")
+    order = np.argsort(levels, kind="stable")
+    levels, bits = levels[order], bits[order]
+    changes = np.count_nonzero(np.diff(bits))
+    if changes != 1 or bits[0] != 0:
+        raise ValueError(f"the decisions do not change once from 0 to 1 along the ramp ({changes} changes)")
+    first = int(np.argmax(bits))
+    return float((levels[first - 1] + levels[first]) / 2)

@@ -269,3 +269,156 @@ def test_least_margin_in_either_order():
         measure.least_margin({})
     with pytest.raises(ValueError):
         measure.least_margin({"a": np.array([0.1, np.nan])})
+
+
+# BIT PATH
+
+def bit_trace(levels, dips=None, flips=None, period=1e-6, points=1000):
+    """d toggles to levels[i] 10 ns after each window opens at i * period + 500 ns."""
+    t = np.linspace(0, period * len(levels), points * len(levels), endpoint=False)
+    v = np.zeros_like(t)
+    for index, level in enumerate(levels):
+        v[t >= index * period + 510e-9] = 1.2 * level
+    for when, depth in (dips or {}).items():
+        v[(t >= when) & (t < when + 5e-9)] -= depth
+    for when in flips or []:
+        v[(t >= when) & (t < when + 50e-9)] = 1.2 - v[(t >= when) & (t < when + 50e-9)]
+    opens = np.arange(len(levels)) * period + 500e-9
+    return t, v, opens, opens + 30e-9
+
+
+def test_stray_changes_clean_record():
+    t, v, opens, closes = bit_trace([1, 0, 1, 1, 0])
+    assert measure.stray_changes(t, v, opens, closes, 0.6) == (0, 0.0)
+
+
+@pytest.mark.parametrize("when", [1.6e-6, 2.6e-6])
+def test_stray_changes_counts_a_flip_outside_the_window(when):
+    t, v, opens, closes = bit_trace([1, 0, 1, 1, 0], flips=[when])
+    count, largest = measure.stray_changes(t, v, opens, closes, 0.6)
+    assert count == 1
+    assert largest == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("first,second", [(0.1, 0.3), (0.3, 0.1)])
+def test_stray_changes_reports_the_largest_dip_in_either_order(first, second):
+    t, v, opens, closes = bit_trace([1, 1, 1, 1], dips={1.2e-6: first, 2.2e-6: second})
+    count, largest = measure.stray_changes(t, v, opens, closes, 0.6)
+    assert count == 0
+    assert largest == pytest.approx(0.3, abs=1e-9)
+
+
+def test_stray_changes_ignores_moves_inside_the_window():
+    t, v, opens, closes = bit_trace([1, 1, 1], dips={1.505e-6: 1.0})
+    assert measure.stray_changes(t, v, opens, closes, 0.6) == (0, 0.0)
+
+
+@pytest.mark.parametrize("opens,closes", [([0.5e-6], [0.53e-6]), ([0.5e-6, 1.5e-6], [0.53e-6]),
+                                          ([0.5e-6, 0.51e-6], [0.53e-6, 0.54e-6]),
+                                          ([0.5e-6, 9.5e-6], [0.53e-6, 9.53e-6])])
+def test_stray_changes_refuses_bad_windows(opens, closes):
+    t, v, _, _ = bit_trace([1, 0, 1])
+    with pytest.raises(ValueError):
+        measure.stray_changes(t, v, opens, closes, 0.6)
+
+
+def test_dac_bits_reads_both_drives():
+    t = np.linspace(0, 4e-6, 4001)
+    positive = np.where(t < 1e-6, 1.2, np.where(t < 2e-6, 0.0, np.where(t < 3e-6, 1.2, 0.0)))
+    negative = np.where(t < 1e-6, 0.0, np.where(t < 2e-6, 1.2, np.where(t < 3e-6, 1.2, 0.0)))
+    bits = measure.dac_bits(t, positive, negative, [0.9e-6, 1.9e-6, 2.9e-6, 3.9e-6], 0.6)
+    assert bits.tolist() == [1, 0, -1, -1]
+
+
+def test_register_misses_clean_and_flipped():
+    applied = np.array([1, 0, 1, 1, 0, 0])
+    assert measure.register_misses(applied, applied.copy()) == 0
+    flipped = applied.copy()
+    flipped[3] = 0
+    assert measure.register_misses(applied, flipped) == 1
+    assert measure.register_misses(flipped, applied) == 1
+    undecided = applied.copy()
+    undecided[0] = -1
+    assert measure.register_misses(undecided, applied) == 1
+
+
+@pytest.mark.parametrize("applied,registered", [([], []), ([1, 0], [1]), ([1, 2], [1, 0]),
+                                                ([1, 0], [1, -1]), ([1, 0], [0.5, 1])])
+def test_register_misses_refuses_garbled_records(applied, registered):
+    with pytest.raises(ValueError):
+        measure.register_misses(np.array(applied), np.array(registered))
+
+
+def modulator_record(bits, dac_error=None, register_error=None, period=1e-6, points=2000):
+    """Clock high in the first half; ph1 follows clk, ph2 its complement; d settles 5 ns after
+    ph1 falls; the DAC applies d from ph2 to the rising edge; q takes d at the rising edge."""
+    count = len(bits)
+    t = np.linspace(0, period * (count + 1), points * (count + 1), endpoint=False)
+    phase = t % period
+    cycle = np.minimum((t // period).astype(int), count)
+    clk = np.where(phase < period / 2, 1.2, 0.0)
+    ph1 = np.where((phase > 5e-9) & (phase < period / 2), 1.2, 0.0)
+    ph2 = np.where(phase > period / 2 + 5e-9, 1.2, 0.0)
+    padded = np.concatenate((bits, [bits[-1]]))
+    decided = np.where(phase >= period / 2 + 3e-9, padded[cycle], np.concatenate(([bits[0]], padded))[cycle])
+    d = 1.2 * decided
+    applied = decided.copy()
+    if dac_error is not None:
+        applied[(cycle == dac_error) & (phase > period / 2)] ^= 1
+    dacp = np.where(phase > period / 2 + 20e-9, 1.2 * applied, 0.0)
+    dacn = np.where(phase > period / 2 + 20e-9, 1.2 * (1 - applied), 0.0)
+    registered = np.concatenate(([0], padded))[cycle].copy()
+    if register_error is not None:
+        registered[cycle == register_error] ^= 1
+    q = 1.2 * registered
+    return t, {"clk": clk, "ph1": ph1, "ph2": ph2, "d": d, "q": q, "dacp": dacp, "dacn": dacn}
+
+
+def test_bit_path_clean_record():
+    bits = np.array([1, 0, 0, 1, 1, 0, 1, 0])
+    t, trace = modulator_record(bits)
+    changes, dip, misses, cycles = measure.bit_path(t, trace, 0.6, 0.9e-6, 8.9e-6)
+    assert (changes, misses) == (0, 0)
+    assert dip == 0.0
+    assert cycles == 8
+
+
+@pytest.mark.parametrize("which", ["dac", "register"])
+def test_bit_path_finds_one_wrong_bit(which):
+    bits = np.array([1, 0, 0, 1, 1, 0, 1, 0])
+    record = modulator_record(bits, dac_error=4) if which == "dac" else modulator_record(bits, register_error=5)
+    changes, _, misses, _ = measure.bit_path(*record, 0.6, 0.9e-6, 8.9e-6)
+    assert (changes, misses) == (0, 1)
+
+
+def test_bit_path_finds_a_late_change_of_d():
+    bits = np.array([1, 0, 0, 1, 1, 0, 1, 0])
+    t, trace = modulator_record(bits)
+    late = (t > 3.7e-6) & (t < 3.8e-6)
+    trace["d"][late] = 1.2 - trace["d"][late]
+    changes, dip, _, _ = measure.bit_path(t, trace, 0.6, 0.9e-6, 8.9e-6)
+    assert changes == 1
+    assert dip == pytest.approx(1.2)
+
+
+def test_bit_path_refuses_a_record_without_windows():
+    t, trace = modulator_record(np.array([1, 0, 1, 0]))
+    trace["ph2"] = np.zeros_like(t)
+    with pytest.raises(ValueError):
+        measure.bit_path(t, trace, 0.6, 0.9e-6, 3.9e-6)
+
+
+# COMPARATOR
+
+@pytest.mark.parametrize("offset", [-3e-3, 2e-3])
+def test_trip_point_of_a_ramp(offset):
+    levels = np.linspace(-16e-3, 16e-3, 65)
+    bits = (levels > offset).astype(int)
+    assert measure.trip_point(levels, bits) == pytest.approx(offset, abs=0.25e-3)
+    assert measure.trip_point(levels[::-1], bits[::-1]) == pytest.approx(offset, abs=0.25e-3)
+
+
+@pytest.mark.parametrize("bits", [[0, 0, 0, 0], [1, 1, 1, 1], [0, 1, 0, 1], [1, 1, 0, 0], [0, 2, 1, 1]])
+def test_trip_point_refuses_a_ramp_without_one_change(bits):
+    with pytest.raises(ValueError):
+        measure.trip_point(np.array([-2.0, -1.0, 1.0, 2.0]), np.array(bits))
