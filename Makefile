@@ -3,7 +3,7 @@ CONFIG := signoff/modulator.toml
 CORNER ?= tt
 DCIN ?= 0.1
 
-.PHONY: all convert sine check test signoff tables bench clean
+.PHONY: all convert sine check test signoff tables bench mismatch clean
 
 all: convert
 
@@ -28,6 +28,10 @@ signoff:
 tables:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/gate_delay.py
+
+# Recorded 30-sample mismatch runs at tt (comparator offset, integrator-1 step)
+mismatch:
+	bash scripts/mismatch.sh
 
 clean:
 	rm -rf build
