@@ -57,3 +57,54 @@ def test_merge_fingers_joins_continuation_lines():
 def test_merge_fingers_refuses_garbled_devices(text):
     with pytest.raises(ValueError):
         netlist.merge_fingers(text)
+
+
+SCHEMATIC = """.subckt amp vdd vss inp inn outp outn cmc
+xmin1 fold inp tail tail sg13_lv_pmos w=10u l=0.5u
+xmin2 foldb inn tail tail sg13_lv_pmos w=10u l=0.5u
+xmtrim fold cmc vss vss sg13_lv_nmos w=2u l=8u
+.ends amp
+.subckt cell vdd vss in out
+xamp vdd vss vg vgb out outb cm amp ; the amplifier
+xs1 vg in cap_cmim w=10u l=10u
+xs2 vgb in cap_cmim w=10u l=10u
+.ends cell
+"""
+
+FLAT = """.subckt cell vdd vss in out
+X7 xamp_tail vg xamp_fold xamp_tail sg13_lv_pmos w=1e-05 l=0.5u ng=2
+X8 xamp_foldb vgb xamp_tail xamp_tail sg13_lv_pmos w=1e-05 l=0.5u ng=2
+X9 vss cm xamp_fold vss sg13_lv_nmos w=2e-06 l=8u ng=1
+X10 vg in cap_cmim w=10u l=10u
+C1 vg vss 2f
+.ends cell
+"""
+
+
+def test_probe_gates_in_the_schematic():
+    text, paths = netlist.probe_gates(SCHEMATIC, "cell", ["vg", "vgb", "cm"], ota="amp")
+    lines = text.splitlines()
+    assert lines[0] == ".subckt cell_probed vdd vss in out vg vgb cm vg_amp vgb_amp cm_amp"
+    assert "xamp vdd vss vg_amp vgb_amp out outb cm_amp amp" in lines
+    assert "xs1 vg in cap_cmim w=10u l=10u" in lines
+    assert paths == {"xmin1": "xamp.xmin1", "xmin2": "xamp.xmin2", "xmtrim": "xamp.xmtrim"}
+
+
+def test_probe_gates_in_a_flat_extraction():
+    text, paths = netlist.probe_gates(FLAT, "cell", ["vg", "vgb", "cm"], ota="amp", schematic=SCHEMATIC)
+    lines = text.splitlines()
+    assert "xmin1 xamp_tail vg_amp xamp_fold xamp_tail sg13_lv_pmos w=1e-05 l=0.5u ng=2" in lines
+    assert "xmtrim vss cm_amp xamp_fold vss sg13_lv_nmos w=2e-06 l=8u ng=1" in lines
+    assert "C1 vg vss 2f" in lines and "X10 vg in cap_cmim w=10u l=10u" in lines
+    assert paths == {"xmin1": "xmin1", "xmin2": "xmin2", "xmtrim": "xmtrim"}
+
+
+def test_probe_gates_refuses_what_it_cannot_match():
+    with pytest.raises(ValueError):
+        netlist.probe_gates(FLAT, "cell", ["vg"], ota="amp")
+    with pytest.raises(ValueError):
+        netlist.probe_gates(FLAT.replace("l=8u", "l=4u"), "cell", ["vg"], ota="amp", schematic=SCHEMATIC)
+    with pytest.raises(ValueError):
+        netlist.probe_gates(SCHEMATIC, "cell", ["in"], ota="amp")
+    with pytest.raises(ValueError):
+        netlist.probe_gates(SCHEMATIC, "nocell", ["vg"], ota="amp")

@@ -1,4 +1,3 @@
-int1 loop margins, phase-1 hold and phase-2 integrate
 
 * SUPPLY
 vsupply vdd 0 {vdd}
@@ -32,8 +31,10 @@ vph2d ph2d 0 {vdd}
 vph2db ph2db 0 0
 
 * INTEGRATOR 1
-xota vdd vss otap otan outp outn otacm vbp vbn vcp vcn ota1
-xsc vdd vss inp inn refp refn d db vcmi vcm vbn ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vgp vgn outp outn cmc int1_sc
+* The cell's OTA gates are cut from the virtual grounds and cmc, so the probes sit between
+* the drawn wiring and the gates.
+.include int1_probed.spice
+xint1 vdd vss inp inn refp refn d db vbp vbn vcp vcn vcm vcmi ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db outp outn vgp vgn cmc otap otan otacm int1_probed
 
 * LOOP PROBES
 * Tian's two runs: the series sources inject a voltage, the shunt sources a current.
@@ -68,7 +69,7 @@ ryn yn vcm 1g noisy=0
 
 .control
 set num_threads=1
-set devices = ( xmtail.nsg13_lv_pmos xminp.nsg13_lv_pmos xminn.nsg13_lv_pmos xmsinkn.nsg13_lv_nmos xmsinkp.nsg13_lv_nmos xmtrimn.nsg13_lv_nmos xmtrimp.nsg13_lv_nmos xmncasn.nsg13_lv_nmos xmncasp.nsg13_lv_nmos xmpcasn.nsg13_lv_pmos xmpcasp.nsg13_lv_pmos xmsrcn.nsg13_lv_pmos xmsrcp.nsg13_lv_pmos )
+set devices = ( {devices} )
 set valid = 1
 
 op
@@ -113,10 +114,10 @@ foreach config 1 2
     set valid = 0
   end
   foreach device $devices
-    let margin = abs(@n.xota.{$device}[vds]) - abs(@n.xota.{$device}[vdss])
+    let margin = abs(@n.xint1.{$device}[vds]) - abs(@n.xint1.{$device}[vdss])
     if margin < 0.05
       let margin_mv = margin*1000
-      echo "phase $config: xota.$device has only $&margin_mv mV over vdsat"
+      echo "phase $config: xint1.$device has only $&margin_mv mV over vdsat"
       set valid = 0
     end
   end
@@ -193,4 +194,3 @@ if $valid = 1
   echo "cm_phase_margin_deg = $&cm_phase_margin_deg"
 end
 .endc
-.end
