@@ -8,7 +8,7 @@ vinp inp_source 0 pwl(0 0 {tramp} {vdd/2 + 0.3*dcin})
 vinn inn_source 0 pwl(0 0 {tramp} {vdd/2 - 0.3*dcin})
 
 * The script keeps the last 256 cycles.
-.tran 1n {tstop} 0 20n
+.tran 1n {tstop} 0 10n
 
 .control
 set num_threads=1

@@ -32,7 +32,7 @@ vinp inp_source common sin(0 {amplitude:.6f} {FREQUENCY:g} {{tclock}})
 vinn inn_source common sin(0 {-amplitude:.6f} {FREQUENCY:g} {{tclock}})
 
 * The script keeps the last 256 cycles.
-.tran 1n {{tstop}} 0 20n
+.tran 1n {{tstop}} 0 10n
 
 .control
 set num_threads=1
