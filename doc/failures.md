@@ -85,7 +85,8 @@ Each entry gives what failed, the cause and the fix.
 ## Time step stalled at the reference pins
 - What: whole-modulator runs stopped with "timestep too small" at node refp or refn, at clock edges 30 to 150 us into the run.
 - Cause: two causes were found. Early stalls came about 20 ns after ph1 fell, at the summer reset, where the comparator was driven through its balanced state (see the lost decisions below). Later ones came from 0.1 Ohm of series resistance that had been put on the 10 nF pin capacitors: the same runs went through with the capacitor straight on the pin.
-- Fix: the comparator is in reset before the summer resets, the pin capacitors have no series resistance, the decimator register is held in reset through the supply ramp (its latch resolving at power-up stalled one run at 7 us), and the transient benches use a 5 ns step cap. The 10 ns cap still stalled three of eleven runs in a clean-clone CI run, at 31 to 72 us. reltol 1e-4 also ran through those events but more slowly. Changes to trtol, itl4, gmin, chgtol or cshunt did not help.
+- Fix, first attempt: the comparator is in reset before the summer resets, the decimator register is held in reset through the supply ramp (its latch resolving at power-up stalled one run at 7 us), and the transient benches used a 5 ns step cap. That cap still stalled the tt run at +0.1 of full scale and every ss_cold run.
+- Later finding: the pin capacitor and its series resistance were not the cause. The node that ngspice names is the first node with no source on it, whichever node fails. The stalls sit at switching events where the step has grown during a quiet stretch, and they repeat exactly because the runs are deterministic. See the solver recipe below.
 
 ## ota1 flicker noise six times its budget
 - What: the first ota1 gave 24.4 uV of input-referred flicker noise from 1 Hz to 1 kHz at tt (27.1 uV at ff_hot), so the noise bench read 25.1 uV against 10 uV.
@@ -126,3 +127,28 @@ Each entry gives what failed, the cause and the fix.
 - What: with trapezoidal integration the kit flip-flop in comparator_decision kept q high through every cycle, and in the sine run the register bits differed from the comparator's bits.
 - Cause: the master latch flipped at the rising clock edge in the solution. With gear integration at the same tolerances the same deck gave no bit error, and the flip-flop alone worked with either method.
 - Fix: gear integration for every bench.
+
+## Time step stalled with the first solver recipe
+- What: with gear, reltol 1e-4 and a 20 ns step cap, the ss_cold sine run stopped with "timestep too small" 124.8 us in (4 ns after the clock fell) and the ss_cold run at +0.5 of full scale 235.1 us in (11 ns after it fell), once the comparator had its output drivers. The tt runs at +0.1 and +0.3 and the ff_hot sine run completed.
+- Cause: not found. Any change of the circuit or of an option moves the events, and Newton then fails at every smaller step.
+- Fix: trtol 1 completed the ss_cold sine run but took 28 CPU-minutes beside seven other runs. A 10 ns step cap with reltol 1e-4 completed the ss_cold run at +0.5 in 17 CPU-minutes beside seven other runs, and is the recipe of every whole-modulator bench.
+
+## d kicked by the DAC drivers at ph2d
+- What: with reltol 1e-4, d dipped 112 mV at ph2d in every cycle, and with the default reltol one clear decision was reversed there.
+- Cause: the DAC drivers switch on ph2d and couple into d through their gate capacitance, and d was the SR latch's own output node.
+- Fix: d and db are driven by inverters from the latch nodes. The dip is 36 mV at tt and 41 mV at ff_hot, with no change of d outside the comparator window and no register miss.
+
+## Kit flip-flop defined twice
+- What: ngspice warned "redefinition of .subckt sg13g2_dfrbp_1, ignored" in every bench with the register.
+- Cause: the configuration included the kit's standard-cell netlist while signoff already supplied the cell.
+- Fix: the include is gone. The sine bench, a command, lists the kit flip-flop among its cells.
+
+## Loop bench operating point with the next stage
+- What: with integrator 2 and the summer loading x1, the phase-1 operating point of int1_loop put x1 162 mV above vcm and the PMOS cascodes 11 mV from saturation.
+- Cause: in the phase-1 configuration the summer's top node floats, so .op had no DC level for it and settled on a wrong solution.
+- Fix: 1 GOhm from each summer top node to vcm in the bench, like the other DC paths.
+
+## Extracted integrator simulated finger by finger
+- What: Magic's extraction of the drawn int1 held 436 MOS devices against 59 in the schematic, which would have made every whole-modulator run about twice as slow.
+- Cause: every PCell finger is extracted as a device of its own.
+- Fix: scripts/merge_fingers.py joins parallel fingers of one model, length, gate and bulk into one multi-finger device with the summed width and junction areas, drops shorted dummies, and keeps every parasitic capacitor. The merged netlist is the one simulated.
