@@ -3,7 +3,7 @@ CONFIG := signoff/modulator.toml
 CORNER ?= tt
 DCIN ?= 0.1
 
-.PHONY: all convert sine check test signoff tables bench clean
+.PHONY: all convert sine check test signoff tables bench clean layout layout-plot
 
 all: convert
 
@@ -28,6 +28,13 @@ signoff:
 tables:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/gate_delay.py
+
+# Integrator 1 drawn: the GDS, and its picture for the documents
+layout:
+	$(PYTHON) layout/int1.py --out build/gds/int1.gds
+
+layout-plot: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py -rd gds=build/gds/int1.gds -rd png=doc/plots/int1_layout.png
 
 clean:
 	rm -rf build

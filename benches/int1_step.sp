@@ -66,11 +66,10 @@ xsummer vdd vss inp inn x1p x1n x2p x2n vcm ph1d ph1db ph2d ph2db yp yn summer
 set num_threads=1
 
 * OUTPUT STACK OF OTA1
-set stack = ( xmsinkp.nsg13_lv_nmos xmsinkn.nsg13_lv_nmos xmtrimp.nsg13_lv_nmos xmtrimn.nsg13_lv_nmos xmncasp.nsg13_lv_nmos xmncasn.nsg13_lv_nmos xmpcasp.nsg13_lv_pmos xmpcasn.nsg13_lv_pmos xmsrcp.nsg13_lv_pmos xmsrcn.nsg13_lv_pmos )
-set columns = ( v(x1p) v(x1n) v(ph1) v(ph2) v(ph2d) )
-foreach device $stack
-  set columns = ( $columns @n.xint1.xota.{$device}[vds] @n.xint1.xota.{$device}[vdss] )
-end
+* An extracted int1 has its devices renumbered, so the post script finds the stack devices in
+* this run's netlist by their terminal nets and writes the columns to save.
+shell python3 $ROOT/benches/int1_step_post.py --probes cells.spice int1_stack.ctl int1_stack.json
+source int1_stack.ctl
 
 save $columns
 run

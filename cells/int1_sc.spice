@@ -133,15 +133,4 @@ xrnc crcn ph1 cmc vss sg13_lv_nmos w=1u l=0.18u
 xrpb crcp ph2 vbn vss sg13_lv_nmos w=1u l=0.18u
 xrnb crcn ph2 vbn vss sg13_lv_nmos w=1u l=0.18u
 
-* WIRE LOADS
-xwvgp vgp vss cparasitic c=20f
-xwvgn vgn vss cparasitic c=20f
-xwoutp outp vss cparasitic c=80f ; Ci1 bottom plates and routing
-xwoutn outn vss cparasitic c=80f
-xwtopp topp vss cparasitic c=10f
-xwtopn topn vss cparasitic c=10f
-xwbotp botp vss cparasitic c=20f
-xwbotn botn vss cparasitic c=20f
-xwcmc cmc vss cparasitic c=10f
-
 .ends int1_sc

@@ -26,10 +26,4 @@ xmpcasp outp vcp topp vdd sg13_lv_pmos w=60u l=0.35u ng=12
 xmsrcn topn vbp vdd vdd sg13_lv_pmos w=120u l=6u ng=12 ; six vbp units, 30 uA
 xmsrcp topp vbp vdd vdd sg13_lv_pmos w=120u l=6u ng=12
 
-* WIRE LOADS
-xwtail tail vss cparasitic c=10f
-xwfoldn foldn vss cparasitic c=10f
-xwfoldp foldp vss cparasitic c=10f
-xwoutn outn vss cparasitic c=5f
-xwoutp outp vss cparasitic c=5f
 .ends ota1
