@@ -1,5 +1,3 @@
-"""Integrator 1 (ota1 and int1_sc) drawn as one cell, int1."""
-
 import argparse
 import json
 import os
@@ -84,6 +82,262 @@ def units(device, kind, w, l, ng, drain, gate, source, count=1):
 
 def dummy(kind, w, l, ng, net):
     return Unit("", mos(kind, w, l, ng), net, net, net)
+
+
+# TRANSISTOR ROWS
+# A row's units stand on one line. Each unit's gates are joined by a poly bar below it and
+# brought down in Metal1 to the gate tracks (Metal2) under the row. Source and drain strips
+# rise in Metal1 to their tracks above the row. Above those lie the row's well or substrate
+# tap. Tracks run left to the trunks (Metal3), one for each net, in the routing column.
+
+GATE_BAR = (-0.62, -0.18)  # poly, below the active
+GATE_CONTACT = -0.40
+FIRST_GATE_TRACK = -1.25
+FIRST_STRIP_TRACK = 0.9  # above the tallest active
+TAP_HEIGHT = 1.0
+
+
+@dataclass
+class Row:
+    name: str
+    kind: str  # "n" or "p"
+    well: str  # net of the tap above the row (and of the n-well of a p row)
+    units: list
+    gap: float = 0.6
+    strip_order: list = field(default_factory=list)  # nets whose tracks come first
+    y: float = 0
+    x0: float = 0
+    x1: float = 0
+
+    @property
+    def height(self):
+        return max(unit.variant.height for unit in self.units)
+
+    @property
+    def strip_nets(self):
+        found = [*self.strip_order]
+        for unit in self.units:
+            for net in unit.strip_nets:
+                found += [net] if net not in found else []
+        return found
+
+    @property
+    def gate_nets(self):
+        found = []
+        for unit in self.units:
+            found += [unit.gate] if unit.gate not in found else []
+        return found
+
+    def strip_track(self, net):
+        return snap(self.y + self.height + FIRST_STRIP_TRACK + self.strip_nets.index(net) * TRACK_PITCH)
+
+    def gate_track(self, net):
+        return snap(self.y + FIRST_GATE_TRACK - self.gate_nets.index(net) * TRACK_PITCH)
+
+    @property
+    def tap_y(self):
+        return snap(self.y + self.height + FIRST_STRIP_TRACK + (len(self.strip_nets) - 1) * TRACK_PITCH + 1.0)
+
+    @property
+    def below(self):
+        """Extent under the active line."""
+        return -FIRST_GATE_TRACK + (len(self.gate_nets) - 1) * TRACK_PITCH + TRACK_WIDTH / 2 + 0.3
+
+    @property
+    def above(self):
+        return self.tap_y - self.y + TAP_HEIGHT + 0.24 + 0.3
+
+
+# CAPACITOR ARRAY
+# Units sit in a grid of equal cells, each plate at the bottom left of its cell. A unit's top
+# plate (TopMetal1) leaves upwards and drops through a via stack onto its net's Metal3 line in
+# the gap above the row. Its bottom plate (Metal5) drops through Via4 onto its net's Metal4
+# line, which runs under the row. Lines run left to the trunks: Metal2 for top plates and
+# Metal5 for bottom plates. A dummy's top plate is tied to its own bottom plate.
+
+CELL_WIDTH = 20.5
+CELL_HEIGHT = 25.4
+PLATE_MARGIN = 0.6  # Metal5 around the MIM
+TOP_LINES = (1.0, 1.1)  # first Metal3 line above the plate band, and pitch
+BOTTOM_LINES = (1.5, 3.0)  # first Metal4 line in the plate band, and pitch
+BAND = 18.26 + 2 * PLATE_MARGIN
+TOP_SLOTS = ["vgn", "xsc.topp", "xsc.topn", "vgp"]
+
+
+@dataclass
+class Capacitor:
+    device: str  # "" for a dummy
+    size: float
+    top: str
+    bottom: str
+
+
+def cap(device, size, top, bottom):
+    variant("cmim", w=f"{size}u", l=f"{size}u")
+    return Capacitor(device, size, top, bottom)
+
+
+def mim(size):
+    return VARIANTS[variant("cmim", w=f"{size}u", l=f"{size}u").name]
+
+
+# DEVICE TABLES
+# Nets are named as in int1: ota1's inside nets start with "xota.", int1_sc's with "xsc.".
+
+P_TAIL = ("p", "20u", "6u", 2)  # xmtail, xmsrcn, xmsrcp: 10 um fingers
+P_INPUT = ("p", "20u", "0.5u", 2)
+P_CASCODE = ("p", "10u", "0.35u", 2)
+N_SINK = ("n", "15.72u", "8u", 2)  # 7.86 um fingers, as the PCell draws 173u/22
+N_TRIM = ("n", "16u", "8u", 2)
+N_CASCODE = ("n", "10u", "1u", 2)
+
+OTA = {
+    "T": ("xota.xmtail", P_TAIL, "xota.tail", "vbp", "vdd"),
+    "N": ("xota.xmsrcn", P_TAIL, "xota.topn", "vbp", "vdd"),
+    "P": ("xota.xmsrcp", P_TAIL, "xota.topp", "vbp", "vdd"),
+    "A": ("xota.xminp", P_INPUT, "xota.foldn", "vgp", "xota.tail"),
+    "B": ("xota.xminn", P_INPUT, "xota.foldp", "vgn", "xota.tail"),
+    "C": ("xota.xmpcasn", P_CASCODE, "outn", "vcp", "xota.topn"),
+    "D": ("xota.xmpcasp", P_CASCODE, "outp", "vcp", "xota.topp"),
+    "n": ("xota.xmsinkn", N_SINK, "xota.foldn", "vbn", "vss"),
+    "p": ("xota.xmsinkp", N_SINK, "xota.foldp", "vbn", "vss"),
+    "s": ("xota.xmtrimn", N_TRIM, "xota.foldn", "cmc", "vss"),
+    "t": ("xota.xmtrimp", N_TRIM, "xota.foldp", "cmc", "vss"),
+    "a": ("xota.xmncasn", N_CASCODE, "outn", "vcn", "xota.foldn"),
+    "b": ("xota.xmncasp", N_CASCODE, "outp", "vcn", "xota.foldp"),
+}
+
+
+def ota_units(pattern, dummy_net):
+    found = []
+    for letter in pattern:
+        device, (kind, w, l, ng), drain, gate, source = OTA[letter]
+        found += units(device, kind, w, l, ng, drain, gate, source)
+    kind, w, l, ng = OTA[pattern[0]][1]
+    return [dummy(kind, w, l, ng, dummy_net), *found, dummy(kind, w, l, ng, dummy_net)]
+
+
+def switch(device, kind, w, l, ng, drain, gate, source):
+    """One switch as one PCell. drain takes the inner strips where ng is even."""
+    return Unit(device, mos(kind, w, l, ng), drain, gate, source)
+
+
+# Input pair in two interleaved rows, each half with 23 units in one row and 22 in the other
+INPUT_ROW_1 = "AB" * 22 + "A"
+INPUT_ROW_2 = "BA" * 22 + "B"
+
+ROWS = [
+    # FOLDING SINKS, WITH THE CMFB TRIM PAIR IN THE MIDDLE ROW
+    Row("sinks1", "n", "vss", ota_units("npnppnpn", "vss")),
+    Row("sinks2", "n", "vss", ota_units("pnspntnp", "vss")),
+    Row("sinks3", "n", "vss", ota_units("npnppnpn", "vss")),
+    Row("ncascodes", "n", "vss", ota_units("abbaab", "vss")),
+
+    # NMOS SWITCHES
+    Row("nswitches", "n", "vss", [
+        switch("xsc.xtpcn", "n", "10u", "0.18u", 2, "xsc.topp", "ph1", "vcmi"),
+        switch("xsc.xtpgn", "n", "20u", "0.18u", 4, "vgn", "ph2", "xsc.topp"),
+        switch("xsc.xbpin", "n", "10u", "0.25u", 2, "xsc.botp", "ph1d", "inp"),
+        switch("xsc.xbprn", "n", "20u", "0.18u", 4, "xsc.botp", "xsc.dacn", "refn"),
+        switch("xsc.xbnrn", "n", "20u", "0.18u", 4, "xsc.botn", "xsc.dacp", "refn"),
+        switch("xsc.xbnin", "n", "10u", "0.25u", 2, "xsc.botn", "ph1d", "inn"),
+        switch("xsc.xtngn", "n", "20u", "0.18u", 4, "vgp", "ph2", "xsc.topn"),
+        switch("xsc.xtncn", "n", "10u", "0.18u", 2, "xsc.topn", "ph1", "vcmi"),
+    ]),
+    Row("nlogic", "n", "vss", [
+        switch("xsc.xwrna", "n", "1u", "0.13u", 1, "xsc.window", "ph1", "vss"),
+        switch("xsc.xwrnb", "n", "1u", "0.13u", 1, "xsc.window", "xsc.windowb", "vss"),
+        switch("xsc.xwsna", "n", "1u", "0.13u", 1, "xsc.windowb", "ph2d", "vss"),
+        switch("xsc.xwsnb", "n", "1u", "0.13u", 1, "xsc.windowb", "xsc.window", "vss"),
+        switch("xsc.xgpna", "n", "4u", "0.13u", 1, "xsc.dacpb", "d", "xsc.gpn"),
+        switch("xsc.xgpnb", "n", "4u", "0.13u", 1, "xsc.gpn", "xsc.window", "vss"),
+        switch("xsc.xdpn", "n", "2u", "0.13u", 1, "xsc.dacp", "xsc.dacpb", "vss"),
+        switch("xsc.xgnna", "n", "4u", "0.13u", 1, "xsc.dacnb", "db", "xsc.gnn"),
+        switch("xsc.xgnnb", "n", "4u", "0.13u", 1, "xsc.gnn", "xsc.window", "vss"),
+        switch("xsc.xdnn", "n", "2u", "0.13u", 1, "xsc.dacn", "xsc.dacnb", "vss"),
+    ]),
+    Row("ncmfb", "n", "vss", [
+        switch("xsc.xropn", "n", "1u", "0.25u", 1, "xsc.crop", "ph1", "outp"),
+        switch("xsc.xrpmn", "n", "1u", "0.25u", 1, "xsc.crop", "ph2", "vcm"),
+        switch("xsc.xrpc", "n", "1u", "0.18u", 1, "xsc.crcp", "ph1", "cmc"),
+        switch("xsc.xrpb", "n", "1u", "0.18u", 1, "xsc.crcp", "ph2", "vbn"),
+        switch("xsc.xrnb", "n", "1u", "0.18u", 1, "xsc.crcn", "ph2", "vbn"),
+        switch("xsc.xrnc", "n", "1u", "0.18u", 1, "xsc.crcn", "ph1", "cmc"),
+        switch("xsc.xrnmn", "n", "1u", "0.25u", 1, "xsc.cron", "ph2", "vcm"),
+        switch("xsc.xronn", "n", "1u", "0.25u", 1, "xsc.cron", "ph1", "outn"),
+    ]),
+
+    # INPUT PAIR, IN ITS OWN WELL ON THE TAIL
+    Row("input1", "p", "xota.tail", ota_units(INPUT_ROW_1, "xota.tail")),
+    Row("input2", "p", "xota.tail", ota_units(INPUT_ROW_2, "xota.tail")),
+
+    # PMOS SWITCHES
+    Row("pswitches", "p", "vdd", [
+        switch("xsc.xtpgp", "p", "20u", "0.13u", 4, "vgn", "ph2b", "xsc.topp"),
+        switch("xsc.xbpip", "p", "20u", "0.13u", 4, "xsc.botp", "ph1db", "inp"),
+        switch("xsc.xbprp", "p", "40u", "0.13u", 8, "xsc.botp", "xsc.dacpb", "refp"),
+        switch("xsc.xbnrp", "p", "40u", "0.13u", 8, "xsc.botn", "xsc.dacnb", "refp"),
+        switch("xsc.xbnip", "p", "20u", "0.13u", 4, "xsc.botn", "ph1db", "inn"),
+        switch("xsc.xtngp", "p", "20u", "0.13u", 4, "vgp", "ph2b", "xsc.topn"),
+    ]),
+    Row("plogic", "p", "vdd", [
+        switch("xsc.xwrpa", "p", "4u", "0.13u", 1, "xsc.wrs", "ph1", "vdd"),
+        switch("xsc.xwrpb", "p", "4u", "0.13u", 1, "xsc.window", "xsc.windowb", "xsc.wrs"),
+        switch("xsc.xwspa", "p", "4u", "0.13u", 1, "xsc.wss", "ph2d", "vdd"),
+        switch("xsc.xwspb", "p", "4u", "0.13u", 1, "xsc.windowb", "xsc.window", "xsc.wss"),
+        switch("xsc.xgppa", "p", "4u", "0.13u", 1, "xsc.dacpb", "d", "vdd"),
+        switch("xsc.xgppb", "p", "4u", "0.13u", 1, "xsc.dacpb", "xsc.window", "vdd"),
+        switch("xsc.xdpp", "p", "4u", "0.13u", 1, "xsc.dacp", "xsc.dacpb", "vdd"),
+        switch("xsc.xgnpa", "p", "4u", "0.13u", 1, "xsc.dacnb", "db", "vdd"),
+        switch("xsc.xgnpb", "p", "4u", "0.13u", 1, "xsc.dacnb", "xsc.window", "vdd"),
+        switch("xsc.xdnp", "p", "4u", "0.13u", 1, "xsc.dacn", "xsc.dacnb", "vdd"),
+    ]),
+    Row("pcmfb", "p", "vdd", [
+        switch("xsc.xropp", "p", "2u", "0.13u", 1, "xsc.crop", "ph1b", "outp"),
+        switch("xsc.xrpmp", "p", "2u", "0.13u", 1, "xsc.crop", "ph2b", "vcm"),
+        switch("xsc.xrnmp", "p", "2u", "0.13u", 1, "xsc.cron", "ph2b", "vcm"),
+        switch("xsc.xronp", "p", "2u", "0.13u", 1, "xsc.cron", "ph1b", "outn"),
+    ]),
+
+    # PMOS CASCODES, TAIL AND FOLDING SOURCES
+    Row("pcascodes", "p", "vdd", ota_units("CDDCCDDCCDDC", "vdd")),
+    Row("sources1", "p", "vdd", ota_units("TTNPTNPTNPTT", "vdd")),
+    Row("sources2", "p", "vdd", ota_units("TTPNTPNTPNTT", "vdd")),
+]
+
+
+# CAPACITOR TABLES
+# Ci1 p side (A: vgn over outp), Ci1 n side (B: vgp over outn), Cs1 p side (C), Cs1 n side (D).
+# Every row of A and B reads A B B A A B B A; two rows carry the Cs1 units, mirrored about the
+# middle row, so that all four groups share the centroid of the array.
+UNIT = 18.26
+SMALL = 12.91
+MAIN_PATTERN = ["ABBAABBA", "ABBAABBA", "ACDBBDCA", "ABBAABBA", "ADCBBCDA", "ABBAABBA", "ABBAABBA"]
+GROUPS = {"A": ("xsc.xcip", "vgn", "outp"), "B": ("xsc.xcin", "vgp", "outn"),
+          "C": ("xsc.xcsp", "xsc.topp", "xsc.botp"), "D": ("xsc.xcsn", "xsc.topn", "xsc.botn")}
+
+
+def capacitor_rows():
+    blank = lambda size: cap("", size, "vss", "vss")  # noqa: E731
+    cmfb = [blank(SMALL), cap("xsc.xccp", SMALL, "cmc", "outp"), cap("xsc.xcrp", SMALL, "xsc.crcp", "xsc.crop"),
+            cap("xsc.xcrn", SMALL, "xsc.crcn", "xsc.cron"), cap("xsc.xccn", SMALL, "cmc", "outn"), blank(SMALL),
+            cap("xsc.xcx", UNIT, "cmc", "vss"), blank(UNIT)]
+    ring = [blank(UNIT) for _ in range(10)]
+    rows = [cmfb, ring]
+    for pattern in MAIN_PATTERN:
+        rows.append([blank(UNIT), *(cap(GROUPS[letter][0], UNIT, *GROUPS[letter][1:]) for letter in pattern), blank(UNIT)])
+    rows.append([blank(UNIT) for _ in range(10)])
+    return rows
+
+
+PORTS = "vdd vss inp inn refp refn d db vbp vbn vcp vcn vcm vcmi ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db outp outn".split()
+
+
+# Trunks nearest the array, from the left. Each virtual ground lies between its own output and
+# its own Cs1 top plate, which it meets through Ci1 and the phase-2 switch anyway, and the two
+# halves are kept apart by the quiet CMFB nets.
+ARRAY_TRUNKS = ["vss", "xsc.botp", "outp", "vgn", "xsc.topp", "xsc.crop", "xsc.crcp", "cmc", "xsc.crcn", "xsc.cron",
+                "xsc.topn", "vgp", "outn", "xsc.botn"]
 
 
 # PCELLS
@@ -178,69 +432,7 @@ class Drawing:
             self.via(metal, x, y, across, up)
 
 
-# TRANSISTOR ROWS
-# A row's units stand on one line. Each unit's gates are joined by a poly bar below it and
-# brought down in Metal1 to the gate tracks (Metal2) under the row. Source and drain strips
-# rise in Metal1 to their tracks above the row. Above those lie the row's well or substrate
-# tap. Tracks run left to the trunks (Metal3), one for each net, in the routing column.
-
-GATE_BAR = (-0.62, -0.18)  # poly, below the active
-GATE_CONTACT = -0.40
-FIRST_GATE_TRACK = -1.25
-FIRST_STRIP_TRACK = 0.9  # above the tallest active
-TAP_HEIGHT = 1.0
-
-
-@dataclass
-class Row:
-    name: str
-    kind: str  # "n" or "p"
-    well: str  # net of the tap above the row (and of the n-well of a p row)
-    units: list
-    gap: float = 0.6
-    strip_order: list = field(default_factory=list)  # nets whose tracks come first
-    y: float = 0
-    x0: float = 0
-    x1: float = 0
-
-    @property
-    def height(self):
-        return max(unit.variant.height for unit in self.units)
-
-    @property
-    def strip_nets(self):
-        found = [*self.strip_order]
-        for unit in self.units:
-            for net in unit.strip_nets:
-                found += [net] if net not in found else []
-        return found
-
-    @property
-    def gate_nets(self):
-        found = []
-        for unit in self.units:
-            found += [unit.gate] if unit.gate not in found else []
-        return found
-
-    def strip_track(self, net):
-        return snap(self.y + self.height + FIRST_STRIP_TRACK + self.strip_nets.index(net) * TRACK_PITCH)
-
-    def gate_track(self, net):
-        return snap(self.y + FIRST_GATE_TRACK - self.gate_nets.index(net) * TRACK_PITCH)
-
-    @property
-    def tap_y(self):
-        return snap(self.y + self.height + FIRST_STRIP_TRACK + (len(self.strip_nets) - 1) * TRACK_PITCH + 1.0)
-
-    @property
-    def below(self):
-        """Extent under the active line."""
-        return -FIRST_GATE_TRACK + (len(self.gate_nets) - 1) * TRACK_PITCH + TRACK_WIDTH / 2 + 0.3
-
-    @property
-    def above(self):
-        return self.tap_y - self.y + TAP_HEIGHT + 0.24 + 0.3
-
+# PLACEMENT
 
 def lay_rows(rows, x, y, well_gap):
     """Place the rows upwards from y, with more room where the well changes."""
@@ -262,6 +454,56 @@ def lay_rows(rows, x, y, well_gap):
         previous = row
     return previous.y + previous.above
 
+
+TAPS = {}
+
+
+def tap_for(row):
+    length = snap(-(-(row.x1 - row.x0) // 1.0))
+    TAPS[row.name] = variant("ntap1" if row.kind == "p" else "ptap1", w=f"{length:g}u", l=f"{TAP_HEIGHT:g}u")
+    TAPS[row.name].width = length
+
+
+class Array:
+    def __init__(self, rows, x, y):
+        self.rows, self.x, self.y = rows, x, y  # rows from the bottom up
+
+    def plate(self, column, row):
+        """Bottom left corner of the cell's Metal5 plate."""
+        return self.x + column * CELL_WIDTH, self.y + row * CELL_HEIGHT
+
+    def top_nets(self, row):
+        """Lines in fixed slots, so that the two virtual grounds lie three pitches apart."""
+        found = [net for net in TOP_SLOTS if any(one.device and one.top == net for one in self.rows[row])]
+        for one in self.rows[row]:
+            if one.device and one.top not in found:
+                found.append(one.top)
+        return found
+
+    def bottom_nets(self, row):
+        found = []
+        for one in self.rows[row]:
+            if one.bottom not in found:
+                found.append(one.bottom)
+        return found
+
+    def top_line(self, row, net):
+        slot = TOP_SLOTS.index(net) if net in TOP_SLOTS else self.top_nets(row).index(net)
+        return snap(self.y + row * CELL_HEIGHT + BAND + TOP_LINES[0] + slot * TOP_LINES[1])
+
+    def bottom_line(self, row, net):
+        return snap(self.y + row * CELL_HEIGHT + BOTTOM_LINES[0] + self.bottom_nets(row).index(net) * BOTTOM_LINES[1])
+
+    @property
+    def top(self):
+        return self.y + len(self.rows) * CELL_HEIGHT
+
+    @property
+    def right(self):
+        return self.x + max(len(row) for row in self.rows) * CELL_WIDTH
+
+
+# WIRING
 
 class Wiring:
     """Pins of each net, gathered by the line that joins them to the net's trunk."""
@@ -314,15 +556,6 @@ def draw_row(drawing, wiring, row):
         drawing.box(PSD, row.x0 - 0.18, row.y - 0.75, row.x1 + 0.18, row.y + row.height + 0.3)
 
 
-TAPS = {}
-
-
-def tap_for(row):
-    length = snap(-(-(row.x1 - row.x0) // 1.0))
-    TAPS[row.name] = variant("ntap1" if row.kind == "p" else "ptap1", w=f"{length:g}u", l=f"{TAP_HEIGHT:g}u")
-    TAPS[row.name].width = length
-
-
 def draw_wells(drawing, rows):
     """One n-well over each run of p rows on the same net."""
     groups = []
@@ -335,78 +568,6 @@ def draw_wells(drawing, rows):
         left = min(row.x0 for row in group) - 0.8
         right = max(max(row.x1, row.x0 + TAPS[row.name].width) for row in group) + 0.8
         drawing.box(NWELL, left, group[0].y - group[0].below + 0.3, right, group[-1].y + group[-1].above - 0.3)
-
-
-# CAPACITOR ARRAY
-# Units sit in a grid of equal cells, each plate at the bottom left of its cell. A unit's top
-# plate (TopMetal1) leaves upwards and drops through a via stack onto its net's Metal3 line in
-# the gap above the row. Its bottom plate (Metal5) drops through Via4 onto its net's Metal4
-# line, which runs under the row. Lines run left to the trunks: Metal2 for top plates and
-# Metal5 for bottom plates. A dummy's top plate is tied to its own bottom plate.
-
-CELL_WIDTH = 20.5
-CELL_HEIGHT = 25.4
-PLATE_MARGIN = 0.6  # Metal5 around the MIM
-TOP_LINES = (1.0, 1.1)  # first Metal3 line above the plate band, and pitch
-BOTTOM_LINES = (1.5, 3.0)  # first Metal4 line in the plate band, and pitch
-BAND = 18.26 + 2 * PLATE_MARGIN
-TOP_SLOTS = ["vgn", "xsc.topp", "xsc.topn", "vgp"]
-
-
-@dataclass
-class Capacitor:
-    device: str  # "" for a dummy
-    size: float
-    top: str
-    bottom: str
-
-
-def cap(device, size, top, bottom):
-    variant("cmim", w=f"{size}u", l=f"{size}u")
-    return Capacitor(device, size, top, bottom)
-
-
-def mim(size):
-    return VARIANTS[variant("cmim", w=f"{size}u", l=f"{size}u").name]
-
-
-class Array:
-    def __init__(self, rows, x, y):
-        self.rows, self.x, self.y = rows, x, y  # rows from the bottom up
-
-    def plate(self, column, row):
-        """Bottom left corner of the cell's Metal5 plate."""
-        return self.x + column * CELL_WIDTH, self.y + row * CELL_HEIGHT
-
-    def top_nets(self, row):
-        """Lines in fixed slots, so that the two virtual grounds lie three pitches apart."""
-        found = [net for net in TOP_SLOTS if any(one.device and one.top == net for one in self.rows[row])]
-        for one in self.rows[row]:
-            if one.device and one.top not in found:
-                found.append(one.top)
-        return found
-
-    def bottom_nets(self, row):
-        found = []
-        for one in self.rows[row]:
-            if one.bottom not in found:
-                found.append(one.bottom)
-        return found
-
-    def top_line(self, row, net):
-        slot = TOP_SLOTS.index(net) if net in TOP_SLOTS else self.top_nets(row).index(net)
-        return snap(self.y + row * CELL_HEIGHT + BAND + TOP_LINES[0] + slot * TOP_LINES[1])
-
-    def bottom_line(self, row, net):
-        return snap(self.y + row * CELL_HEIGHT + BOTTOM_LINES[0] + self.bottom_nets(row).index(net) * BOTTOM_LINES[1])
-
-    @property
-    def top(self):
-        return self.y + len(self.rows) * CELL_HEIGHT
-
-    @property
-    def right(self):
-        return self.x + max(len(row) for row in self.rows) * CELL_WIDTH
 
 
 def draw_array(drawing, wiring, array):
@@ -467,8 +628,9 @@ def draw_wiring(drawing, wiring, trunks, junction, ports):
         if beside:
             below = below + [junction]
             beside = beside + [junction]
+        start = min(below, default=0.0)
         if net in ports:
-            below = below + [min(below, default=0) + 1.0]
+            below = below + [start, start + 1.0]
         if below:
             drawing.box(METAL3, x - TRUNK_WIDTH / 2, min(below) - 0.3, x + TRUNK_WIDTH / 2, max(below) + 0.3)
         if beside:
@@ -479,167 +641,7 @@ def draw_wiring(drawing, wiring, trunks, junction, ports):
             else:
                 drawing.via(2, x, junction)
         if net in ports:
-            drawing.label(METAL3, net, x, min(below) + 0.5)
-
-
-# DEVICE TABLES
-# Nets are named as in int1: ota1's inside nets start with "xota.", int1_sc's with "xsc.".
-
-P_TAIL = ("p", "20u", "6u", 2)  # xmtail, xmsrcn, xmsrcp: 10 um fingers
-P_INPUT = ("p", "20u", "0.5u", 2)
-P_CASCODE = ("p", "10u", "0.35u", 2)
-N_SINK = ("n", "15.72u", "8u", 2)  # 7.86 um fingers, as the PCell draws 173u/22
-N_TRIM = ("n", "16u", "8u", 2)
-N_CASCODE = ("n", "10u", "1u", 2)
-
-OTA = {
-    "T": ("xota.xmtail", P_TAIL, "xota.tail", "vbp", "vdd"),
-    "N": ("xota.xmsrcn", P_TAIL, "xota.topn", "vbp", "vdd"),
-    "P": ("xota.xmsrcp", P_TAIL, "xota.topp", "vbp", "vdd"),
-    "A": ("xota.xminp", P_INPUT, "xota.foldn", "vgp", "xota.tail"),
-    "B": ("xota.xminn", P_INPUT, "xota.foldp", "vgn", "xota.tail"),
-    "C": ("xota.xmpcasn", P_CASCODE, "outn", "vcp", "xota.topn"),
-    "D": ("xota.xmpcasp", P_CASCODE, "outp", "vcp", "xota.topp"),
-    "n": ("xota.xmsinkn", N_SINK, "xota.foldn", "vbn", "vss"),
-    "p": ("xota.xmsinkp", N_SINK, "xota.foldp", "vbn", "vss"),
-    "s": ("xota.xmtrimn", N_TRIM, "xota.foldn", "cmc", "vss"),
-    "t": ("xota.xmtrimp", N_TRIM, "xota.foldp", "cmc", "vss"),
-    "a": ("xota.xmncasn", N_CASCODE, "outn", "vcn", "xota.foldn"),
-    "b": ("xota.xmncasp", N_CASCODE, "outp", "vcn", "xota.foldp"),
-}
-
-
-def ota_units(pattern, dummy_net):
-    found = []
-    for letter in pattern:
-        device, (kind, w, l, ng), drain, gate, source = OTA[letter]
-        found += units(device, kind, w, l, ng, drain, gate, source)
-    kind, w, l, ng = OTA[pattern[0]][1]
-    return [dummy(kind, w, l, ng, dummy_net), *found, dummy(kind, w, l, ng, dummy_net)]
-
-
-def switch(device, kind, w, l, ng, drain, gate, source):
-    """One switch as one PCell. drain takes the inner strips where ng is even."""
-    return Unit(device, mos(kind, w, l, ng), drain, gate, source)
-
-
-# Input pair: interleaved in two rows; each half has 23 units in one row and 22 in the other
-INPUT_ROW_1 = "AB" * 22 + "A"
-INPUT_ROW_2 = "BA" * 22 + "B"
-
-ROWS = [
-    # FOLDING SINKS, WITH THE CMFB TRIM PAIR IN THE MIDDLE ROW
-    Row("sinks1", "n", "vss", ota_units("npnppnpn", "vss")),
-    Row("sinks2", "n", "vss", ota_units("pnspntnp", "vss")),
-    Row("sinks3", "n", "vss", ota_units("npnppnpn", "vss")),
-    Row("ncascodes", "n", "vss", ota_units("abbaab", "vss")),
-
-    # NMOS SWITCHES
-    Row("nswitches", "n", "vss", [
-        switch("xsc.xtpcn", "n", "10u", "0.18u", 2, "xsc.topp", "ph1", "vcmi"),
-        switch("xsc.xtpgn", "n", "20u", "0.18u", 4, "vgn", "ph2", "xsc.topp"),
-        switch("xsc.xbpin", "n", "10u", "0.25u", 2, "xsc.botp", "ph1d", "inp"),
-        switch("xsc.xbprn", "n", "20u", "0.18u", 4, "xsc.botp", "xsc.dacn", "refn"),
-        switch("xsc.xbnrn", "n", "20u", "0.18u", 4, "xsc.botn", "xsc.dacp", "refn"),
-        switch("xsc.xbnin", "n", "10u", "0.25u", 2, "xsc.botn", "ph1d", "inn"),
-        switch("xsc.xtngn", "n", "20u", "0.18u", 4, "vgp", "ph2", "xsc.topn"),
-        switch("xsc.xtncn", "n", "10u", "0.18u", 2, "xsc.topn", "ph1", "vcmi"),
-    ]),
-    Row("nlogic", "n", "vss", [
-        switch("xsc.xwrna", "n", "1u", "0.13u", 1, "xsc.window", "ph1", "vss"),
-        switch("xsc.xwrnb", "n", "1u", "0.13u", 1, "xsc.window", "xsc.windowb", "vss"),
-        switch("xsc.xwsna", "n", "1u", "0.13u", 1, "xsc.windowb", "ph2d", "vss"),
-        switch("xsc.xwsnb", "n", "1u", "0.13u", 1, "xsc.windowb", "xsc.window", "vss"),
-        switch("xsc.xgpna", "n", "4u", "0.13u", 1, "xsc.dacpb", "d", "xsc.gpn"),
-        switch("xsc.xgpnb", "n", "4u", "0.13u", 1, "xsc.gpn", "xsc.window", "vss"),
-        switch("xsc.xdpn", "n", "2u", "0.13u", 1, "xsc.dacp", "xsc.dacpb", "vss"),
-        switch("xsc.xgnna", "n", "4u", "0.13u", 1, "xsc.dacnb", "db", "xsc.gnn"),
-        switch("xsc.xgnnb", "n", "4u", "0.13u", 1, "xsc.gnn", "xsc.window", "vss"),
-        switch("xsc.xdnn", "n", "2u", "0.13u", 1, "xsc.dacn", "xsc.dacnb", "vss"),
-    ]),
-    Row("ncmfb", "n", "vss", [
-        switch("xsc.xropn", "n", "1u", "0.25u", 1, "xsc.crop", "ph1", "outp"),
-        switch("xsc.xrpmn", "n", "1u", "0.25u", 1, "xsc.crop", "ph2", "vcm"),
-        switch("xsc.xrpc", "n", "1u", "0.18u", 1, "xsc.crcp", "ph1", "cmc"),
-        switch("xsc.xrpb", "n", "1u", "0.18u", 1, "xsc.crcp", "ph2", "vbn"),
-        switch("xsc.xrnb", "n", "1u", "0.18u", 1, "xsc.crcn", "ph2", "vbn"),
-        switch("xsc.xrnc", "n", "1u", "0.18u", 1, "xsc.crcn", "ph1", "cmc"),
-        switch("xsc.xrnmn", "n", "1u", "0.25u", 1, "xsc.cron", "ph2", "vcm"),
-        switch("xsc.xronn", "n", "1u", "0.25u", 1, "xsc.cron", "ph1", "outn"),
-    ]),
-
-    # INPUT PAIR, IN ITS OWN WELL ON THE TAIL
-    Row("input1", "p", "xota.tail", ota_units(INPUT_ROW_1, "xota.tail")),
-    Row("input2", "p", "xota.tail", ota_units(INPUT_ROW_2, "xota.tail")),
-
-    # PMOS SWITCHES
-    Row("pswitches", "p", "vdd", [
-        switch("xsc.xtpgp", "p", "20u", "0.13u", 4, "vgn", "ph2b", "xsc.topp"),
-        switch("xsc.xbpip", "p", "20u", "0.13u", 4, "xsc.botp", "ph1db", "inp"),
-        switch("xsc.xbprp", "p", "40u", "0.13u", 8, "xsc.botp", "xsc.dacpb", "refp"),
-        switch("xsc.xbnrp", "p", "40u", "0.13u", 8, "xsc.botn", "xsc.dacnb", "refp"),
-        switch("xsc.xbnip", "p", "20u", "0.13u", 4, "xsc.botn", "ph1db", "inn"),
-        switch("xsc.xtngp", "p", "20u", "0.13u", 4, "vgp", "ph2b", "xsc.topn"),
-    ]),
-    Row("plogic", "p", "vdd", [
-        switch("xsc.xwrpa", "p", "4u", "0.13u", 1, "xsc.wrs", "ph1", "vdd"),
-        switch("xsc.xwrpb", "p", "4u", "0.13u", 1, "xsc.window", "xsc.windowb", "xsc.wrs"),
-        switch("xsc.xwspa", "p", "4u", "0.13u", 1, "xsc.wss", "ph2d", "vdd"),
-        switch("xsc.xwspb", "p", "4u", "0.13u", 1, "xsc.windowb", "xsc.window", "xsc.wss"),
-        switch("xsc.xgppa", "p", "4u", "0.13u", 1, "xsc.dacpb", "d", "vdd"),
-        switch("xsc.xgppb", "p", "4u", "0.13u", 1, "xsc.dacpb", "xsc.window", "vdd"),
-        switch("xsc.xdpp", "p", "4u", "0.13u", 1, "xsc.dacp", "xsc.dacpb", "vdd"),
-        switch("xsc.xgnpa", "p", "4u", "0.13u", 1, "xsc.dacnb", "db", "vdd"),
-        switch("xsc.xgnpb", "p", "4u", "0.13u", 1, "xsc.dacnb", "xsc.window", "vdd"),
-        switch("xsc.xdnp", "p", "4u", "0.13u", 1, "xsc.dacn", "xsc.dacnb", "vdd"),
-    ]),
-    Row("pcmfb", "p", "vdd", [
-        switch("xsc.xropp", "p", "2u", "0.13u", 1, "xsc.crop", "ph1b", "outp"),
-        switch("xsc.xrpmp", "p", "2u", "0.13u", 1, "xsc.crop", "ph2b", "vcm"),
-        switch("xsc.xrnmp", "p", "2u", "0.13u", 1, "xsc.cron", "ph2b", "vcm"),
-        switch("xsc.xronp", "p", "2u", "0.13u", 1, "xsc.cron", "ph1b", "outn"),
-    ]),
-
-    # PMOS CASCODES, TAIL AND FOLDING SOURCES
-    Row("pcascodes", "p", "vdd", ota_units("CDDCCDDCCDDC", "vdd")),
-    Row("sources1", "p", "vdd", ota_units("TTNPTNPTNPTT", "vdd")),
-    Row("sources2", "p", "vdd", ota_units("TTPNTPNTPNTT", "vdd")),
-]
-
-# CAPACITOR TABLES
-# Ci1 p side (A: vgn over outp), Ci1 n side (B: vgp over outn), Cs1 p side (C), Cs1 n side (D).
-# Every row of A and B reads A B B A A B B A; two rows carry the Cs1 units, mirrored about the
-# middle row, so that all four groups share the centroid of the array.
-UNIT = 18.26
-SMALL = 12.91
-MAIN_PATTERN = ["ABBAABBA", "ABBAABBA", "ACDBBDCA", "ABBAABBA", "ADCBBCDA", "ABBAABBA", "ABBAABBA"]
-GROUPS = {"A": ("xsc.xcip", "vgn", "outp"), "B": ("xsc.xcin", "vgp", "outn"),
-          "C": ("xsc.xcsp", "xsc.topp", "xsc.botp"), "D": ("xsc.xcsn", "xsc.topn", "xsc.botn")}
-
-
-def capacitor_rows():
-    blank = lambda size: cap("", size, "vss", "vss")  # noqa: E731
-    cmfb = [blank(SMALL), cap("xsc.xccp", SMALL, "cmc", "outp"), cap("xsc.xcrp", SMALL, "xsc.crcp", "xsc.crop"),
-            cap("xsc.xcrn", SMALL, "xsc.crcn", "xsc.cron"), cap("xsc.xccn", SMALL, "cmc", "outn"), blank(SMALL),
-            cap("xsc.xcx", UNIT, "cmc", "vss"), blank(UNIT)]
-    ring = [blank(UNIT) for _ in range(10)]
-    rows = [cmfb, ring]
-    for pattern in MAIN_PATTERN:
-        rows.append([blank(UNIT), *(cap(GROUPS[letter][0], UNIT, *GROUPS[letter][1:]) for letter in pattern), blank(UNIT)])
-    rows.append([blank(UNIT) for _ in range(10)])
-    return rows
-
-
-PORTS = "vdd vss inp inn refp refn d db vbp vbn vcp vcn vcm vcmi ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db outp outn".split()
-
-
-# BUILD
-
-# Trunks nearest the array, from the left. Each virtual ground lies between its own output and
-# its own Cs1 top plate, which it meets through Ci1 and the phase-2 switch anyway, and the two
-# halves are kept apart by the quiet CMFB nets.
-ARRAY_TRUNKS = ["vss", "xsc.botp", "outp", "vgn", "xsc.topp", "xsc.crop", "xsc.crcp", "cmc", "xsc.crcn", "xsc.cron",
-                "xsc.topn", "vgp", "outn", "xsc.botn"]
+            drawing.label(METAL3, net, x, start + 0.5)
 
 
 def trunk_order(wiring):
@@ -654,9 +656,9 @@ def trunk_order(wiring):
     return sorted(set(needed) - set(ARRAY_TRUNKS)) + ARRAY_TRUNKS
 
 
+# BUILD
+
 def build(build_folder):
-    for row in ROWS:
-        row.units  # noqa: B018
     capacitors = capacitor_rows()
     drawing = Drawing("int1")
     wiring = Wiring()
@@ -686,7 +688,7 @@ def build(build_folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Draw integrator 1 as one cell, int1.")
     parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "int1.gds"))
     arguments = parser.parse_args()
     out = Path(arguments.out)

@@ -1,5 +1,3 @@
-# Draws the kit PCells that int1.py asks for, one after another, into one GDS.
-# Run as: klayout -zz -r layout/pcells.py -rd spec=VARIANTS.json -rd out=PCELLS.gds
 import json
 
 import pya

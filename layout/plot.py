@@ -1,5 +1,3 @@
-# Draws doc/plots/int1_layout.png from the GDS, in KLayout's batch mode.
-# Run as: klayout -zz -r layout/plot.py -rd gds=build/gds/int1.gds -rd png=doc/plots/int1_layout.png
 import os
 
 import pya
