@@ -3,18 +3,18 @@ CONFIG := signoff/modulator.toml
 CORNER ?= tt
 DCIN ?= 0.1
 
-.PHONY: all convert sine check test signoff tables bench mismatch clean
+.PHONY: all convert sine check test signoff tables bench mismatch layout layout-plot netlists clean
 
 all: convert
 
 # Whole-modulator conversion of a DC input at one corner: decoded mean and sampled x1 swing
-convert:
+convert: netlists
 	signoff sim $(CONFIG) modulator_dc --corner $(CORNER) --at dcin=$(DCIN)
 
-sine:
+sine: netlists
 	signoff sim $(CONFIG) modulator_sine --corner $(CORNER)
 
-bench:
+bench: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 check: test signoff
@@ -22,7 +22,7 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: netlists
 	bash scripts/signoff-all.sh
 
 tables:
@@ -30,8 +30,20 @@ tables:
 	$(PYTHON) sizing/gate_delay.py
 
 # Recorded 30-sample mismatch runs at tt (comparator offset, integrator-1 step)
-mismatch:
+mismatch: netlists
 	bash scripts/mismatch.sh
+
+# Integrator 1 drawn: the GDS, and its picture for the documents
+layout:
+	$(PYTHON) layout/int1.py --out build/gds/int1.gds
+
+layout-plot: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py -rd gds=build/gds/int1.gds -rd png=doc/plots/int1_layout.png
+
+# Extracted int1 with its fingers merged, the netlist that the benches simulate
+netlists: layout
+	signoff extract signoff/integrator1.toml int1
+	$(PYTHON) scripts/merge_fingers.py build/extracted/int1.spice build/netlists/int1.spice
 
 clean:
 	rm -rf build
