@@ -42,7 +42,7 @@ layout-plot: layout
 
 # Extracted int1 with its fingers merged, the netlist that the benches simulate
 netlists: layout
-	signoff extract signoff/integrator1.toml int1
+	signoff extract signoff/integrator1.toml int1 -D int1_netlist=
 	$(PYTHON) scripts/merge_fingers.py build/extracted/int1.spice build/netlists/int1.spice
 
 clean:
