@@ -12,9 +12,9 @@ K2 = 1 / 4
 WEIGHTS = (12, 24)
 CYCLES = 256
 DECISION_MARGIN = 0.05  # V of u + 12 x1 + 24 x2, about 1.3 mV at the comparator
-SIGNALS = ["clk", "q", "ph1", "ph2", "phc", "d", "dacp", "dacn", "inp", "inn", "x1p", "x1n", "x2p", "x2n"]
+SIGNALS = ["clk", "q", "ph1", "ph2", "phc", "d", "dacp", "dacn", "inp", "inn", "x1p", "x1n", "x2p", "x2n", "yp", "yn"]
 PROBES = ["v(clk)", "v(q)", "v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.phc)", "v(d)", "v(xdut.xint1.xsc.dacp)", "v(xdut.xint1.xsc.dacn)", "v(inp)", "v(inn)",
-          "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)"]
+          "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)", "v(xdut.yp)", "v(xdut.yn)"]
 
 
 def main():

@@ -131,7 +131,9 @@ Each entry gives what failed, the cause and the fix.
 ## Time step stalled with the first solver recipe
 - What: with gear, reltol 1e-4 and a 20 ns step cap, the ss_cold sine run stopped with "timestep too small" 124.8 us in (4 ns after the clock fell) and the ss_cold run at +0.5 of full scale 235.1 us in (11 ns after it fell), once the comparator had its output drivers. The tt runs at +0.1 and +0.3 and the ff_hot sine run completed.
 - Cause: not found. Any change of the circuit or of an option moves the events, and Newton then fails at every smaller step.
-- Fix: trtol 1 completed the ss_cold sine run but took 28 CPU-minutes beside seven other runs. A 10 ns step cap with reltol 1e-4 completed the ss_cold run at +0.5 in 17 CPU-minutes beside seven other runs, and is the recipe of every whole-modulator bench.
+- Fix, first attempt: trtol 1 completed the ss_cold sine run but took 28 CPU-minutes beside seven other runs. A 10 ns step cap with reltol 1e-4 completed the ss_cold run at +0.5 in 17 CPU-minutes beside seven other runs.
+- Second stall: the comparator offset bench, a small deck of clkgen, summer and comparator, stopped the same way at ss_cold 32.27 us in, 4 ns after the clock fell, while the StrongARM regenerated from a balanced input (outputs at 0.60 and 0.64 V). It repeats in 34 s, so options could be compared on it. itl4 = 100 and gmin = 1e-10 stalled at the same instant. trtol = 1, maxord = 1, rshunt = 1e12 and cshunt = 1e-16 went through.
+- Fix: cshunt = 1e-16 joins the recipe (gear, reltol 1e-4, 10 ns step cap). It puts 0.1 fF from every node to ground, far below the wire loads, so no node is left without capacitance while a latch regenerates.
 
 ## d kicked by the DAC drivers at ph2d
 - What: with reltol 1e-4, d dipped 112 mV at ph2d in every cycle, and with the default reltol one clear decision was reversed there.
