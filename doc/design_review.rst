@@ -92,3 +92,57 @@ requirement was eased. A second reading of the plan added the last three rows.
      - The startup bench also releases a second bias cell from its zero-current state with
        the supply already up. bias_us is the slower of the two start-ups.
      - ``startup`` (bias_us)
+
+First whole circuit
+-------------------
+
+The landed transistor modulator was reviewed as netlists and waveforms, with held-out
+whole-modulator runs at tt and block benches at two extra crossings. Each row below gives the
+failing case and what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - Every whole-modulator run at ss_cold and the tt run at +0.1 of full scale stopped with
+       "timestep too small" at a switching event, 27 to 240 us into the run. The node that
+       ngspice names was not the cause.
+     - High
+     - Solver recipe for every bench: gear, reltol 1e-4, cshunt 0.1 fF on every node, and a
+       10 ns step cap on the whole-modulator runs. See the design failure notes for the
+       attempts on the way.
+     - Every whole-modulator bench completing at tt, ss_cold and ff_hot in the CI run;
+       ``make convert`` on a fresh clone
+   * - 12
+     - A clear decision was reversed at ph2d (tt, +0.3 of full scale, cycle 207), and the
+       register missed a bit at ff_hot. d dipped 112 mV at ph2d in every cycle because the
+       DAC drivers coupled into the latch's own output.
+     - High
+     - d and db are driven by inverters from the SR latch nodes. Two per-cycle counts are
+       rows of their own: changes of d outside the comparator window, and cycles in which
+       the register differs from the bit the DAC applied. The largest dip of d outside the
+       window is printed beside them.
+     - ``modulator_dc`` and ``modulator_sine`` at every corner (rows ``bit_path_*``);
+       ``tests/test_measure.py`` (``test_stray_changes_*``, ``test_register_misses_*``,
+       ``test_bit_path_*``)
+   * - 13
+     - vcmi = vdd/4 put ota1's input pair 23 mV over vdsat at ff, 1.08 V, 125 C and into
+       triode at sf, 1.08 V, 125 C.
+     - Medium
+     - vcmi follows a replica of the fold node and the pair's gate-source voltage. The OTA
+       headroom is checked at vcm and at vcm plus and minus the settled swing.
+     - ``ota_headroom`` at every corner, ``make headroom`` over process, supply and
+       temperature, and the crossing runs (``make crossings``, doc/crossings.md)
+   * - 14
+     - The loop benches did not load x1 with its next stage, the CPU figures did not say how
+       they were taken, and the kit flip-flop was defined twice.
+     - Low
+     - int1_loop loads x1 with integrator 2, the summer and the comparator. CPU times name
+       their conditions. The kit flip-flop comes only from signoff.
+     - ``int1_loop`` at every corner; README
