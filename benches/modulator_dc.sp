@@ -12,7 +12,7 @@ vinn inn_source 0 pwl(0 0 {tramp} {vdd/2 - 0.3*dcin})
 
 .control
 set num_threads=1
-set probes = ( v(clk) v(q) v(d) v(xdut.ph1) v(xdut.ph2) v(xdut.phc) v(xdut.xint1.xsc.dacp) v(xdut.xint1.xsc.dacn) v(xdut.x1p) v(xdut.x1n) v(vdd) i(vdd) )
+set probes = ( v(clk) v(q) v(d) v(xdut.ph1) v(xdut.ph2) v(xdut.phc) v(xdut.xint1.xsc_dacp) v(xdut.xint1.xsc_dacn) v(xdut.x1p) v(xdut.x1n) v(vdd) i(vdd) )
 save $probes
 run
 wrdata modulator_dc.txt $probes

@@ -13,7 +13,7 @@ WEIGHTS = (12, 24)
 CYCLES = 256
 DECISION_MARGIN = 0.05  # V of u + 12 x1 + 24 x2, about 1.3 mV at the comparator
 SIGNALS = ["clk", "q", "ph1", "ph2", "phc", "d", "dacp", "dacn", "inp", "inn", "x1p", "x1n", "x2p", "x2n", "yp", "yn"]
-PROBES = ["v(clk)", "v(q)", "v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.phc)", "v(d)", "v(xdut.xint1.xsc.dacp)", "v(xdut.xint1.xsc.dacn)", "v(inp)", "v(inn)",
+PROBES = ["v(clk)", "v(q)", "v(xdut.ph1)", "v(xdut.ph2)", "v(xdut.phc)", "v(d)", "v(xdut.xint1.xsc_dacp)", "v(xdut.xint1.xsc_dacn)", "v(inp)", "v(inn)",
           "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)", "v(xdut.yp)", "v(xdut.yn)"]
 
 
@@ -21,8 +21,12 @@ def main():
     context = Context()
     amplitude = 0.5 * measure.FULL_SCALE * 10 ** (AMPLITUDE_DBFS / 20)
     probes = " ".join(PROBES)
+
+    # The drawn int1 comes with signoff's netlist, so the bench's own include of it is dropped.
+    environment = "\n".join(line for line in (ROOT / "benches" / "modulator_env.spice").read_text().splitlines()
+                            if line.strip() != ".include cells/int1.spice")
     body = f"""
-.include {ROOT / 'benches' / 'modulator_env.spice'}
+{environment}
 .param warmup=32 cycles=256
 .param tstop={{tclock + (warmup + cycles + 1)*period}}
 
