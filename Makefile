@@ -3,7 +3,7 @@ CONFIG := signoff/modulator.toml
 CORNER ?= tt
 DCIN ?= 0.1
 
-.PHONY: all convert sine check test signoff tables bench clean
+.PHONY: all convert sine check test signoff tables bench headroom crossings clean
 
 all: convert
 
@@ -28,6 +28,10 @@ signoff:
 tables:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/gate_delay.py
+
+# OTA headroom over every process, supply and temperature: build/headroom/headroom.md
+headroom:
+	$(PYTHON) scripts/headroom.py
 
 clean:
 	rm -rf build
