@@ -33,5 +33,9 @@ tables:
 headroom:
 	$(PYTHON) scripts/headroom.py
 
+# Shortest benches at the crossings of the specification's ranges: doc/crossings.md
+crossings:
+	$(PYTHON) scripts/crossings.py
+
 clean:
 	rm -rf build

@@ -29,31 +29,37 @@ xmpullup kick vss vdd vdd sg13_lv_pmos w=0.15u l=10u
 xmdetect kick vbn vss vss sg13_lv_nmos w=4u l=1u ; holds kick below 30 mV at ss_cold, where vbn is 0.32 V
 xmkick vbp kick vss vss sg13_lv_nmos w=0.5u l=1u
 
-* FOLD REPLICA AND INPUT COMMON MODE
-* ncs stands in for the OTA fold nodes and x for the tail of the ota1 pair, and vcmi hangs one
-* pair |Vgs| below x. ncs sits near vdd/5, which shares the room below vcm - 90 mV evenly
-* between the sinks and the NMOS cascodes when hot. x - ncs, the pair's Vds, is near
-* 0.47 vdd - 0.15 V. vcmi so runs from 0.24 V (ss, 1.08 V, -40 C) to 0.55 V (ff, 1.32 V, 125 C),
-* and the pair keeps 150 mV over vdsat at 1.08 V and 125 C, where vdd/4 left it in triode.
-xrfold1 vdd x vss rppd w=0.5u l=243u ; 125 kOhm
-xrfold2 x xb vss rppd w=0.5u l=170.5u ; 175 kOhm in two
-xrfold3 xb ncs vss rppd w=0.5u l=170.5u
-xrfold4 ncs vss vss rppd w=0.5u l=146u ; 75 kOhm
-xmvcnsrc vcn vbp vdd vdd sg13_lv_pmos w=4u l=6u ; a fifth of a vbp unit, 1 uA
-xmvcnrep vcn vcn ncs vss sg13_lv_nmos w=1u l=1u ; OTA NMOS cascode density, 1 uA/um
-xmpair x vcmi vcmi x sg13_lv_pmos w=60u l=0.5u ng=6 ; ota1 pair density, 0.033 uA/um at gm/ID 29
-xmvcmisink vcmi vbn vss vss sg13_lv_nmos w=6.4u l=8u ; two fifths of a vbn unit, 2 uA
+* CASCODE GATES
+* Each replica runs at its cascode's current density, so its source node sets the drain
+* voltage of the OTA current sources. On the NMOS side that node sits on half a vbn unit,
+* so the sinks see nearly the drain voltage of the vbn unit and mirror it at every corner.
+* The resistor lifts the node 20 mV above vbn at ss_cold and 40 mV at ff_hot, which keeps the
+* sinks 50 mV out of triode when hot.
+xmvcnsrc vcn vbp vdd vdd sg13_lv_pmos w=10u l=6u ; half a vbp unit, 2.5 uA
+xmvcnrep vcn vcn ncs vss sg13_lv_nmos w=2.5u l=1u ; one finger of the OTA NMOS cascodes, 1 uA/um
+xmvcnlevel ncs ncs nlevel vss sg13_lv_nmos w=8u l=8u ; half a vbn unit
+xrvcnlevel nlevel vss vss rppd w=1u l=30u ; 7.8 kOhm
 
-* PMOS CASCODE GATE
-* pcs stands in for the source drains and sits near vdd/5 + 50 mV below vdd, which shares the
-* room above vcm + 90 mV evenly between the sources and the PMOS cascodes when hot.
-xmvcpsrc vcp vbn vss vss sg13_lv_nmos w=3.2u l=8u ; a fifth of a vbn unit, 1 uA
-xmvcprep vcp vcp pcs vdd sg13_lv_pmos w=2u l=0.35u ; OTA PMOS cascode density, 0.5 uA/um
-xrvcp1 vdd pcs vss rppd w=0.5u l=148.5u ; 76.2 kOhm
-xrvcp2 pcs pb1 vss rppd w=0.5u l=146u ; 75 kOhm unit
-xrvcp3 pb1 pb2 vss rppd w=0.5u l=146u
-xrvcp4 pb2 pb3 vss rppd w=0.5u l=146u
-xrvcp5 pb3 vss vss rppd w=0.5u l=146u
+xmvcpsrc1 vcp vbn vcpmid vss sg13_lv_nmos w=16u l=8u ng=2 ; two stacked vbn units, about 2.5 uA
+xmvcpsrc2 vcpmid vbn vss vss sg13_lv_nmos w=16u l=8u ng=2
+xmvcprep vcp vcp pcs vdd sg13_lv_pmos w=5u l=0.35u ng=2 ; two fingers of the OTA PMOS cascodes, 0.5 uA/um
+xrvcplow vdd pcs vss rppd w=0.5u l=98u ; 50 kOhm
+xrvcphigh pcs vss vss rppd w=0.5u l=486u ; 250 kOhm, pcs = vdd - 0.31 V at tt
+
+* INPUT COMMON MODE
+* fold copies the OTA fold nodes with a cascode replica on a sink of its own, and x stands in
+* for the tail of the ota1 pair, so vcmi hangs one pair |Vgs| below x and follows it. x sits
+* halfway between fold and vdd, less the drop of the pair replica's current in the upper
+* resistor. The ota1 pair so keeps 0.28 to 0.33 V of Vds at 1.08 V, and the ota2 tail, whose
+* |Vgs| is larger, the rest. vcmi runs from 0.28 V (ss, 1.08 V, -40 C) to 0.52 V (ff, 1.32 V,
+* 125 C). The chain stays off ncs, so the sinks keep the vbn unit's drain voltage and cmc its
+* place within 5 mV of vbn.
+xmfold vdd vcn fold vss sg13_lv_nmos w=0.75u l=1u ; near the OTA NMOS cascode density, 1.5 uA less the chain
+xmfoldsink fold vbn vss vss sg13_lv_nmos w=4.8u l=8u ; 0.3 vbn unit, 1.5 uA
+xrcmi1 vdd x vss rppd w=0.5u l=780u ; 400 kOhm
+xrcmi2 x fold vss rppd w=0.5u l=780u ; 400 kOhm
+xmpair x vcmi vcmi x sg13_lv_pmos w=20u l=0.5u ng=2 ; ota1 pair density, 0.033 uA/um at gm/ID 29
+xmvcmisink vcmi vbn vss vss sg13_lv_nmos w=2.2u l=8u ; 0.14 vbn unit, 0.69 uA
 
 * COMMON-MODE DIVIDER
 xrdiv1 vdd div vss rppd w=0.5u l=232u ; 119 kOhm each, 2.5 uA at tt

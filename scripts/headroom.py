@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 SUPPLIES = [1.08, 1.2, 1.32]
 TEMPERATURES = [-40, 27, 125]
-FIGURES = ["ota1_margin_mv", "ota2_margin_mv", "vcmi_mv"]
+FIGURES = ["ota1_margin_mv", "ota2_margin_mv", "vcmi_mv", "ota1_cm_offset_mv", "ota2_cm_offset_mv"]
 LEAST_MARGIN_MV = 50.0
 
 
@@ -61,8 +61,8 @@ def main():
 
     # TABLE
     rows = ["| Process | VDD (V) | T (C) | vcmi (mV) | ota1 margin (mV) | ota1 least device | "
-            "ota2 margin (mV) | ota2 least device | Status |",
-            "|---|---|---|---|---|---|---|---|---|"]
+            "ota2 margin (mV) | ota2 least device | cmc - vbn, ota1 / ota2 (mV) | Status |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
     failures = 0
     worst = {"ota1": None, "ota2": None}
     for process in PROCESSES:
@@ -93,6 +93,10 @@ def main():
                     else:
                         cells.append("-")
                     cells.append(devices.get(ota, "-"))
+                if "ota1_cm_offset_mv" in figures and "ota2_cm_offset_mv" in figures:
+                    cells.append(f"{figures['ota1_cm_offset_mv']:.1f} / {figures['ota2_cm_offset_mv']:.1f}")
+                else:
+                    cells.append("-")
                 cells.append(status)
                 rows.append("| " + " | ".join(cells) + " |")
 
