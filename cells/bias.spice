@@ -76,6 +76,7 @@ xcvcmi1 vcmi vss cap_cmim w=40u l=40u
 xcvcmi2 vcmi vss cap_cmim w=40u l=40u
 xcvcmi3 vcmi vss cap_cmim w=40u l=40u
 xcvcmi4 vcmi vss cap_cmim w=40u l=40u
+xcx x vss cap_cmim w=40u l=40u ; x takes half of any supply ripple through 200 kOhm, pole near 300 kHz
 xcvbp vbp vdd cap_cmim w=20u l=20u
 xcvbn vbn vss cap_cmim w=20u l=20u
 xcvcp vcp vdd cap_cmim w=20u l=20u
