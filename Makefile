@@ -3,7 +3,7 @@ CONFIG := signoff/modulator.toml
 CORNER ?= tt
 DCIN ?= 0.1
 
-.PHONY: all convert sine check test signoff tables bench mismatch layout layout-plot netlists clean
+.PHONY: all convert sine check test signoff tables bench mismatch layout layout-plot netlists headroom crossings clean
 
 all: convert
 
@@ -44,6 +44,14 @@ layout-plot: layout
 netlists: layout
 	signoff extract signoff/integrator1.toml int1 -D int1_netlist=
 	$(PYTHON) scripts/merge_fingers.py build/extracted/int1.spice build/netlists/int1.spice
+
+# OTA headroom over every process, supply and temperature: build/headroom/headroom.md
+headroom:
+	$(PYTHON) scripts/headroom.py
+
+# Shortest benches at the crossings of the specification's ranges: doc/crossings.md
+crossings: netlists
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

@@ -46,13 +46,26 @@ xmvcprep vcp vcp pcs vdd sg13_lv_pmos w=5u l=0.35u ng=2 ; two fingers of the OTA
 xrvcplow vdd pcs vss rppd w=0.5u l=98u ; 50 kOhm
 xrvcphigh pcs vss vss rppd w=0.5u l=486u ; 250 kOhm, pcs = vdd - 0.31 V at tt
 
+* INPUT COMMON MODE
+* fold copies the OTA fold nodes with a cascode replica on a sink of its own, and x stands in
+* for the tail of the ota1 pair, so vcmi hangs one pair |Vgs| below x and follows it. x sits
+* halfway between fold and vdd, less the drop of the pair replica's current in the upper
+* resistor. The ota1 pair so keeps 0.28 to 0.33 V of Vds at 1.08 V, and the ota2 tail, whose
+* |Vgs| is larger, the rest. vcmi runs from 0.28 V (ss, 1.08 V, -40 C) to 0.52 V (ff, 1.32 V,
+* 125 C). The chain stays off ncs, so the sinks keep the vbn unit's drain voltage and cmc its
+* place within 5 mV of vbn.
+xmfold vdd vcn fold vss sg13_lv_nmos w=0.75u l=1u ; near the OTA NMOS cascode density, 1.5 uA less the chain
+xmfoldsink fold vbn vss vss sg13_lv_nmos w=4.8u l=8u ; 0.3 vbn unit, 1.5 uA
+xrcmi1 vdd x vss rppd w=0.5u l=780u ; 400 kOhm
+xrcmi2 x fold vss rppd w=0.5u l=780u ; 400 kOhm
+xmpair x vcmi vcmi x sg13_lv_pmos w=20u l=0.5u ng=2 ; ota1 pair density, 0.033 uA/um at gm/ID 29
+xmvcmisink vcmi vbn vss vss sg13_lv_nmos w=2.2u l=8u ; 0.14 vbn unit, 0.69 uA
+
 * COMMON-MODE DIVIDER
-* vcmi = vdd/4 leaves the OTA tails 0.4 V of drain voltage at ss_cold, and the ota1 input pair
-* 70 mV of saturation margin at ff_hot, where its |Vgs| falls to 0.15 V (gm/ID 22, L 0.5u).
 xrdiv1 vdd div vss rppd w=0.5u l=232u ; 119 kOhm each, 2.5 uA at tt
 xrdiv2 div vcm vss rppd w=0.5u l=232u
-xrdiv3 vcm vcmi vss rppd w=0.5u l=232u
-xrdiv4 vcmi vss vss rppd w=0.5u l=232u
+xrdiv3 vcm divlow vss rppd w=0.5u l=232u
+xrdiv4 divlow vss vss rppd w=0.5u l=232u
 
 * DECOUPLING
 xcvcm1 vcm vss cap_cmim w=40u l=40u
@@ -63,6 +76,7 @@ xcvcmi1 vcmi vss cap_cmim w=40u l=40u
 xcvcmi2 vcmi vss cap_cmim w=40u l=40u
 xcvcmi3 vcmi vss cap_cmim w=40u l=40u
 xcvcmi4 vcmi vss cap_cmim w=40u l=40u
+xcx x vss cap_cmim w=40u l=40u ; x takes half of any supply ripple through 200 kOhm, pole near 300 kHz
 xcvbp vbp vdd cap_cmim w=20u l=20u
 xcvbn vbn vss cap_cmim w=20u l=20u
 xcvcp vcp vdd cap_cmim w=20u l=20u
