@@ -56,6 +56,14 @@ meas tran lead2f trig v(ph2d) val=$&half td=$&late fall=1 targ v(ph2) val=$&half
 meas tran window trig v(ph1) val=$&half td=$&early fall=1 targ v(ph2d) val=$&half td=$&early rise=1
 meas tran lagc trig v(ph1) val=$&half td=$&early fall=1 targ v(phc) val=$&half td=$&early rise=1
 
+* COMPARATOR CLOCK
+* phc closes one gate delay after ph2 rises, and the comparator then needs about 2 ns to reset before ph2d.
+meas tran widthc trig v(phc) val=$&half td=$&early rise=1 targ v(phc) val=$&half td=$&early fall=1
+meas tran closec trig v(ph2) val=$&half td=$&early rise=1 targ v(phc) val=$&half td=$&early fall=1
+meas tran resetc trig v(phc) val=$&half td=$&early fall=1 targ v(ph2d) val=$&half td=$&early rise=1
+let quiet = late + 40n
+meas tran glitchc max v(phc) from=$&late to=$&quiet
+
 * EDGES
 let edge = 0
 foreach node ph1 ph1b ph2 ph2b ph1d ph1db ph2d ph2db
@@ -89,6 +97,42 @@ let ph1_to_ph2d_ns = 1e9*window
 let phc_lag_ns = 1e9*lagc
 let edge_ns = 1e9*edge
 let power_uw = -1e6*vdd*current
+let phc_width_ns = 1e9*widthc
+let phc_close_ns = 1e9*closec
+let phc_to_ph2d_ns = 1e9*resetc
+let phc_glitch_pct = 100*glitchc/vdd
+
+* TIMING TABLE
+let errors = 0
+foreach gapname gap12 gap21 gapb12 gapb21 gapd12 gapd21 lag1r lead2f lagc
+  if $gapname <= 0
+    let errors = errors + 1
+  end
+end
+if gap21 < 2n
+  let errors = errors + 1
+end
+if lag1f < 2n
+  let errors = errors + 1
+end
+if lag1f > 5n
+  let errors = errors + 1
+end
+if lag2r < 10n
+  let errors = errors + 1
+end
+if lag2r > 20n
+  let errors = errors + 1
+end
+if resetc < 5n
+  let errors = errors + 1
+end
+if glitchc > low
+  let errors = errors + 1
+end
+if edge > 1n
+  let errors = errors + 1
+end
 echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "ph1d_to_ph2_ns = $&ph1d_to_ph2_ns"
 echo "ph2d_to_ph1_ns = $&ph2d_to_ph1_ns"
@@ -100,6 +144,11 @@ echo "ph1_to_ph2d_ns = $&ph1_to_ph2d_ns"
 echo "phc_lag_ns = $&phc_lag_ns"
 echo "edge_ns = $&edge_ns"
 echo "power_uw = $&power_uw"
+echo "phc_width_ns = $&phc_width_ns"
+echo "phc_close_ns = $&phc_close_ns"
+echo "phc_to_ph2d_ns = $&phc_to_ph2d_ns"
+echo "phc_glitch_pct = $&phc_glitch_pct"
+echo "timing_errors = $&errors"
 .endc
 
 .end
