@@ -101,6 +101,18 @@ def parse_output(text):
     return results
 
 
+def gate_reason(folder, bench, corner):
+    """The operating-point gate's complaint in a run that printed no figure, if there is one."""
+    log = folder / "sim" / "spec" / bench / corner / "run.log"
+    if not log.is_file():
+        return ""
+    found = re.findall(r"(\S+) has only ([-0-9.e]+) mV over vdsat", log.read_text())
+    if not found:
+        return ""
+    device, margin = min(found, key=lambda item: float(item[1]))
+    return f"; operating-point gate: {device} at {float(margin):.1f} mV over vdsat (50 mV needed)"
+
+
 def judge(value, low, high):
     if value != value:
         return "FAIL"
@@ -125,7 +137,7 @@ def corner_text(crossing):
             f"res and cap {passives}")
 
 
-def tables(results, rows):
+def tables(results, rows, folder):
     lines = []
     failures = []
     for crossing in CROSSINGS:
@@ -136,7 +148,7 @@ def tables(results, rows):
             result = results.get((bench, crossing["name"]))
             if not isinstance(result, dict):
                 reason = result if isinstance(result, str) else "no result printed"
-                reason = reason.replace("|", "/")
+                reason = (reason + gate_reason(folder, bench, crossing["name"])).replace("|", "/")
                 lines.append(f"| {block} | {bench} | - | - | - | - | FAIL: {reason} |")
                 failures.append(f"{crossing['name']} {bench}: did not run")
                 continue
@@ -177,26 +189,35 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "build" / "crossings"))
     parser.add_argument("--doc", default=str(ROOT / "doc" / "crossings.md"))
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--render", action="store_true", help="rewrite the document from the last runs")
     args = parser.parse_args()
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
     config = configuration(folder)
 
     # RUNS
-    command = ["signoff", "sim", str(config.relative_to(ROOT))] + [bench for _, bench in BENCHES]
-    command += ["--corner", ",".join(crossing["name"] for crossing in CROSSINGS),
-                "--samples", "0", "-j", str(args.jobs), "--out", str(folder / "sim")]
-    start = time.time()
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    wall = time.time() - start
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage.ru_utime + usage.ru_stime
-    output = result.stdout + result.stderr
-    (folder / "signoff.log").write_text(output)
-    results = parse_output(result.stdout)
+    timing = folder / "timing.txt"
+    if args.render:
+        wall, cpu = (float(value) for value in timing.read_text().split())
+        stdout = (folder / "signoff.log").read_text()
+        returncode = 0
+    else:
+        command = ["signoff", "sim", str(config.relative_to(ROOT))] + [bench for _, bench in BENCHES]
+        command += ["--corner", ",".join(crossing["name"] for crossing in CROSSINGS),
+                    "--samples", "0", "-j", str(args.jobs), "--out", str(folder / "sim")]
+        start = time.time()
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        wall = time.time() - start
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = usage.ru_utime + usage.ru_stime
+        (folder / "signoff.log").write_text(result.stdout + result.stderr)
+        timing.write_text(f"{wall} {cpu}\n")
+        stdout = result.stdout
+        returncode = result.returncode
+    results = parse_output(stdout)
 
     # DOCUMENT
-    body, failures = tables(results, specification_rows())
+    body, failures = tables(results, specification_rows(), folder)
     note = [
         "# Crossing runs",
         "",
@@ -226,8 +247,8 @@ def main():
     doc.write_text("\n".join(note + body).rstrip() + "\n")
     print("\n".join(note))
     print(f"wrote {doc}")
-    if result.returncode != 0 and not failures:
-        print(f"signoff sim exited {result.returncode}, see {folder / 'signoff.log'}", file=sys.stderr)
+    if returncode != 0 and not failures:
+        print(f"signoff sim exited {returncode}, see {folder / 'signoff.log'}", file=sys.stderr)
         return 1
     return 1 if failures else 0
 
