@@ -27,7 +27,7 @@ def main():
                             if line.strip() != ".include cells/int1.spice")
     body = f"""
 {environment}
-.param warmup=32 cycles=256
+.param warmup=16 cycles=256
 .param tstop={{tclock + (warmup + cycles + 1)*period}}
 
 * SINE INPUT
