@@ -133,7 +133,8 @@ Each entry gives what failed, the cause and the fix.
 - Cause: not found. Any change of the circuit or of an option moves the events, and Newton then fails at every smaller step.
 - Fix, first attempt: trtol 1 completed the ss_cold sine run but took 28 CPU-minutes beside seven other runs. A 10 ns step cap with reltol 1e-4 completed the ss_cold run at +0.5 in 17 CPU-minutes beside seven other runs.
 - Second stall: the comparator offset bench, a small deck of clkgen, summer and comparator, stopped the same way at ss_cold 32.27 us in, 4 ns after the clock fell, while the StrongARM regenerated from a balanced input (outputs at 0.60 and 0.64 V). It repeats in 34 s, so options could be compared on it. itl4 = 100 and gmin = 1e-10 stalled at the same instant. trtol = 1, maxord = 1, rshunt = 1e12 and cshunt = 1e-16 went through.
-- Fix: cshunt = 1e-16 joins the recipe (gear, reltol 1e-4, 10 ns step cap). It puts 0.1 fF from every node to ground, far below the wire loads, so no node is left without capacitance while a latch regenerates.
+- Second attempt: cshunt = 1e-16, which puts 0.1 fF from every node to ground. With the new clock generator and the drawn int1 the tt run at +0.5 of full scale then stopped 17.39 us in, at ph2d, and that stall also repeats in a minute. There, cshunt = 1e-15, itl4 = 50 and gmin changes stalled at the same instant, while rshunt = 1e12 went through, as it did on the comparator stall.
+- Fix: the recipe is gear, reltol 1e-4, cshunt 1e-16, rshunt 1e12 and a 10 ns step cap on the whole-modulator runs. rshunt gives every node 1 TOhm to ground, a thousand times above the 1 GOhm DC paths of the loop benches, so floating nodes (the summer's top node, the capacitor plates between phases) keep a DC level while their switches are open. The loop margins and the noise estimate at tt moved by less than 3 degrees and 0.05 uV.
 
 ## d kicked by the DAC drivers at ph2d
 - What: with reltol 1e-4, d dipped 112 mV at ph2d in every cycle, and with the default reltol one clear decision was reversed there.
@@ -154,3 +155,13 @@ Each entry gives what failed, the cause and the fix.
 - What: Magic's extraction of the drawn int1 held 436 MOS devices against 59 in the schematic, which would have made every whole-modulator run about twice as slow.
 - Cause: every PCell finger is extracted as a device of its own.
 - Fix: scripts/merge_fingers.py joins parallel fingers of one model, length, gate and bulk into one multi-finger device with the summed width and junction areas, drops shorted dummies, and keeps every parasitic capacitor. The merged netlist is the one simulated.
+
+## Output stacks short of headroom at low supply and hot
+- What: with vcmi tracking the fold node, the OTA input pairs and tails keep at least 96 mV over Vdsat at every combination of process, supply and temperature, but the cascodes and current sources of ota1 and ota2 fall below 50 mV at the settled swing in 22 of 45 combinations, down to -57.6 mV (ota1 NMOS cascode, ss, 1.08 V, 125 C).
+- Cause: at 1.08 V the sink and cascode need 0.39 to 0.40 V of Vdsat below vcm - 90 mV, which leaves 0.45 V, and the PMOS side is as tight. Regenerating the cascode gates to share the room evenly moved cmc up to 22 mV off vbn, because the sinks no longer copied the vbn unit's drain voltage.
+- Fix: not yet. It needs output-stack devices with less Vdsat in ota1 and ota2. The old cascode gate generators stay, and vcmi comes from a fold replica on a sink of its own.
+
+## Operating points of the headroom bench did not converge cold
+- What: ota_headroom found no operating point at sf, 1.2 V, 27 C and fs, 1.32 V, 27 C.
+- Cause: a high-gain feedback loop in the bench, started from nothing at the full swing.
+- Fix: one DC sweep out from vcm, a feedback gain of 10, and starting guesses on the bias nodes.
