@@ -165,3 +165,23 @@ Each entry gives what failed, the cause and the fix.
 - What: ota_headroom found no operating point at sf, 1.2 V, 27 C and fs, 1.32 V, 27 C.
 - Cause: a high-gain feedback loop in the bench, started from nothing at the full swing.
 - Fix: one DC sweep out from vcm, a feedback gain of 10, and starting guesses on the bias nodes.
+
+## Substrate taps too short in the drawn int1
+- What: KLayout's DRC reported 90 LU.a and 24 LU.b errors in the first int1 layout.
+- Cause: the tap lengths were set before the PCells were measured, so every tap was a few um long.
+- Fix: the devices are drawn first and each row's tap spans the row.
+
+## Tap too far from the PMOS switch row
+- What: six LU.a errors beside the PMOS switches.
+- Cause: every source and drain strip had a track of its own, which pushed the row's tap 25 um away.
+- Fix: one track per net.
+
+## Unused port with no shape
+- What: LVS reported a label on no drawn shape for ph2db, which nothing inside int1 uses.
+- Cause: the port had no metal, and the first stub left the label just beside it.
+- Fix: a labelled Metal3 stub under the label.
+
+## Virtual grounds coupled through the array wiring
+- What: the first extraction gave 151 fF between vgp and vgn.
+- Cause: their Metal3 lines ran side by side through the capacitor array and in neighbouring trunks.
+- Fix: fixed line slots in the array and a set trunk order, which brought it to 79 fF.
