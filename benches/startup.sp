@@ -12,7 +12,7 @@ vwarm warm_vdd 0 {vdd}
 xwarm warm_vdd 0 warm_vbp warm_vbn warm_vcp warm_vcn warm_vcm warm_vcmi bias
 .ic v(warm_vbp)={vdd} v(warm_vbn)=0 v(xwarm.core)=0 v(xwarm.cg)=0 v(xwarm.kick)=0
 
-.tran 1n {tstop} 0 10n
+.tran 1n {tstop} 0 7n
 
 .control
 set num_threads=1

@@ -114,9 +114,9 @@ failing case and what now covers it.
        "timestep too small" at a switching event, 27 to 240 us into the run. The node that
        ngspice names was not the cause.
      - High
-     - Solver recipe for every bench: gear, reltol 1e-4, cshunt 0.1 fF on every node, and a
-       10 ns step cap on the whole-modulator runs. See the design failure notes for the
-       attempts on the way.
+     - Solver recipe for every bench: gear, reltol 1e-4, 0.1 fF (cshunt) and 1 TOhm (rshunt)
+       from every node to ground, and a step cap of 10 ns on the whole-modulator runs and 7 ns
+       on start-up. See the design failure notes for the attempts on the way.
      - Every whole-modulator bench completing at tt, ss_cold and ff_hot in the CI run;
        ``make convert`` on a fresh clone
    * - 12

@@ -11,14 +11,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from moiremodulator import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build" / "signoff"
+RUNS = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "modulator" / "spec"
 OUT = ROOT / "doc" / "plots"
 VDD = 1.2
 
 
 def sine_swing():
-    folder = RUNS / "modulator.sim.modulator_sine" / "spec" / "modulator_sine" / "tt"
-    names = ["clk", "q", "ph1", "d", "inp", "inn", "x1p", "x1n", "x2p", "x2n"]
+    folder = RUNS / "modulator_sine" / "tt"
+    names = ["clk", "q", "ph1", "ph2", "phc", "d", "dacp", "dacn", "inp", "inn", "x1p", "x1n", "x2p", "x2n",
+             "yp", "yn"]
     trace = measure.read_wrdata(folder / "modulator_sine.txt", names)
     time = trace["time"]
     edges = measure.last_cycles(time, trace["clk"], VDD / 2, 256)
@@ -44,13 +45,13 @@ def sine_swing():
     axis.set_ylim(-110, 110)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, loc="upper right", ncol=2)
-    axis.set_title("-3 dBFS, 4 kHz sine at tt (schematic)", fontsize=9)
+    axis.set_title("-3 dBFS, 4 kHz sine at tt (extracted int1, other blocks schematic)", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / "sine_swing.png")
 
 
 def startup():
-    folder = RUNS / "modulator.sim.startup" / "spec" / "startup" / "tt"
+    folder = RUNS / "startup" / "tt"
     names = ["vdd", "ph1", "x1p", "x1n", "x2p", "x2n", "ramp_bias", "warm_bias"]
     trace = measure.read_wrdata(folder / "startup.txt", names)
     time = trace["time"] * 1e6
@@ -67,7 +68,7 @@ def startup():
     bottom.set_ylabel("V")
     bottom.legend(fontsize=7)
     bottom.grid(alpha=0.3)
-    figure.suptitle("Start-up at tt (schematic)", fontsize=9)
+    figure.suptitle("Start-up at tt (extracted int1, other blocks schematic)", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / "startup.png")
 

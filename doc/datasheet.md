@@ -37,7 +37,7 @@ phase 2.
 
 | Cell | Contents |
 |---|---|
-| bias | cascoded beta-multiplier reference with an rppd resistor and a start-up branch; OTA bias and cascode gates; vcm = vdd/2 and vcmi = vdd/4 from an rppd divider |
+| bias | cascoded beta-multiplier reference with an rppd resistor and a start-up branch; OTA bias and cascode gates; vcm = vdd/2 from an rppd divider, and vcmi one input-pair |Vgs| below a replica of the OTA fold node |
 | clkgen | two-phase non-overlapping clock with delayed phases and complements, and the comparator clock phc |
 | ota1, ota2 | fully differential folded-cascode OTAs with PMOS input pairs |
 | int1_sc, int2_sc | capacitor arrays, switches, DAC drivers (int1_sc) and switched-capacitor common-mode feedback |
@@ -46,25 +46,40 @@ phase 2.
 
 ## Performance
 
-All figures are from the schematic (estimated wire loads, computed junction areas), from the
-clean-clone CI run of 2026-12-23 unless marked "sim" (a `signoff sim` run with a 20 ns step cap).
-Blank cells were not measured: the whole-modulator runs stop in ngspice at ss_cold.
+All figures are from the `signoff run` of a clean-clone CI run of 2026-12-23. Integrator 1 is
+its extracted layout (capacitance only) wherever it takes part, marked "ext"; the other blocks
+are schematics with estimated wire loads and computed junction areas.
 
-| Figure | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|
-| sinc2 mean error at -0.5 / +0.1 / +0.5 of full scale (%) | 0.024 / 0.0048 (sim) / 0.012 | | 0.375 at +0.5 | 1 |
-| supply-pin power (uW) | 199.9 | | 288.8 | 300 at tt |
-| sampled x1 peak, -3 dBFS 4 kHz sine (% of full scale) | 25.7 | | 23.3 | 35 |
-| integrator 1 settling to 0.1 % from ph2d (ns) | 65.2 | 92.4 | 52.4 | 200 |
-| integrator 1 output excursion after ph2d (mV, sim) | 491 | 457 | 469 | reported |
-| integrator 1 phase margin, differential / common mode (deg) | 69.6 / 90.9 | 69.7 / 90.0 | 68.6 / 90.8 | 60 |
-| integrator 2 phase margin, differential / common mode (deg) | 82.1 / 75.0 | 88.9 / 77.0 | 79.9 / 72.2 | 60 |
-| in-band input-referred noise, estimate (uVrms) | 7.09 | 6.23 | 8.28 | 10 |
-| of which kT/C / ota1 flicker / ota1 sampled white (uVrms) | 4.01 / 4.44 / 3.81 | 3.37 / 4.00 / 3.39 | 4.87 / 5.00 / 4.45 | |
-| reference start-up, slower of ramp and release (us) | 0.41 | 0.44 (sim) | 4.81 | 20 |
-| output common-mode error after start-up (mV) | 3.5 | 2.3 (sim) | 3.4 | 30 |
-| ota1 input offset, 30 mismatch samples, mean +-3 sigma (mV) | -0.71 to +0.60 | | | reported |
-| clock generator power (uW, clkgen_phases) | 3.0 | 1.95 | 6.7 | |
+| Figure | tt | ss_cold | ff_hot | Limit | Source |
+|---|---|---|---|---|---|
+| sinc2 mean error at -0.5 / +0.1 / +0.5 of full scale (%) | 0.012 / 0.031 / 0.024 | 0.012 at +0.5 | 0.036 at +0.5 | 1 | ext |
+| supply-pin power (uW) | 201.7 | 127.5 | 289.6 | 300 at tt | ext |
+| sampled x1 peak, -3 dBFS 4 kHz sine (% of full scale) | 25.6 | 25.9 | 23.6 | 35 | ext |
+| wrong decisions, changes of d outside its window, register misses | 0, 0, 0 | 1, 0, 0 | 0, 0, 0 | 0 | ext |
+| largest dip of d outside the comparator window (mV) | 33.5 | 28.4 | 31.3 | reported | ext |
+| integrator 1 settling to 0.1 % from ph2d (ns) | 71.3 | 99.9 | 56.7 | 200 | ext |
+| integrator 1 output excursion after ph2d (mV) | 414 | 383 | 396 | reported | ext |
+| integrator 1 phase margin, differential / common mode (deg) | 73.2 / 87.8 | 73.9 / 88.1 | 71.7 / 86.5 | 60 | ext |
+| integrator 2 phase margin, differential / common mode (deg) | 82.1 / 69.2 | 88.9 / 70.6 | 79.9 / 65.7 | 60 | schematic |
+| in-band input-referred noise, estimate (uVrms) | 7.14 | 6.28 | 8.34 | 10 | schematic |
+| of which kT/C / ota1 flicker / ota1 sampled white (uVrms) | 4.01 / 4.42 / 3.92 | 3.37 / 3.99 / 3.48 | 4.87 / 4.98 / 4.59 | | schematic |
+| reference start-up, slower of ramp and release (us) | 0.41 | 0.45 (sim) | 4.81 | 20 | ext |
+| output common-mode error after start-up (mV) | 7.2 | 7.7 (sim) | 4.4 | 30 | ext |
+| ota1 input offset, 30 mismatch samples, mean +-3 sigma (mV) | -0.71 to +0.66 | | | reported | schematic |
+| comparator static offset at the summer output (mV) | 0.24 | 0.24 | 0.24 | reported | schematic, comparator_offset, 0.5 mV ramp steps |
+
+The one wrong decision at ss_cold is open: the comparator input was +1.57 mV and the bit low.
+The start-up figures marked "sim" come from the same deck with the 7 ns step cap run alone, as
+the CI run used a 10 ns cap for start-up and stalled at ss_cold.
+
+## Mismatch
+
+`make mismatch` runs fixed-seed mismatch samples at tt. In the recorded run the comparator's
+trip point, referred to its input, had a mean of 2.3 mV and a sigma of 6.9 mV over 29 samples
+(from -9.0 to +14.9 mV); the 30th sample tripped outside the +-16 mV ramp and gave no figure.
+The integrator-1 step on the extracted int1 settled in 68.6 to 73.9 ns over the 27 samples
+that ran before the run was stopped for lack of time.
+
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the OTA part is
 the .noise of ota1 in its phase-2 network at the virtual grounds, with the part below 1 kHz
@@ -72,9 +87,11 @@ taken directly and the rest folded by 1/OSR, and kT/C is 4kT/(Cs1 OSR) from the 
 
 ## Plots
 
-The plots are drawn by scripts/plots.py from the run folders of `signoff sim` (modulator_sine and
-startup at tt).
+The plots are drawn by scripts/plots.py from the run folders of `signoff run` (modulator_sine and
+startup at tt), and the layout picture by layout/plot.py (`make layout-plot`).
 
 ![First-integrator output for a -3 dBFS sine](plots/sine_swing.png)
 
 ![Start-up](plots/startup.png)
+
+![Integrator 1 layout](plots/int1_layout.png)

@@ -134,7 +134,7 @@ Each entry gives what failed, the cause and the fix.
 - Fix, first attempt: trtol 1 completed the ss_cold sine run but took 28 CPU-minutes beside seven other runs. A 10 ns step cap with reltol 1e-4 completed the ss_cold run at +0.5 in 17 CPU-minutes beside seven other runs.
 - Second stall: the comparator offset bench, a small deck of clkgen, summer and comparator, stopped the same way at ss_cold 32.27 us in, 4 ns after the clock fell, while the StrongARM regenerated from a balanced input (outputs at 0.60 and 0.64 V). It repeats in 34 s, so options could be compared on it. itl4 = 100 and gmin = 1e-10 stalled at the same instant. trtol = 1, maxord = 1, rshunt = 1e12 and cshunt = 1e-16 went through.
 - Second attempt: cshunt = 1e-16, which puts 0.1 fF from every node to ground. With the new clock generator and the drawn int1 the tt run at +0.5 of full scale then stopped 17.39 us in, at ph2d, and that stall also repeats in a minute. There, cshunt = 1e-15, itl4 = 50 and gmin changes stalled at the same instant, while rshunt = 1e12 went through, as it did on the comparator stall.
-- Fix: the recipe is gear, reltol 1e-4, cshunt 1e-16, rshunt 1e12 and a 10 ns step cap on the whole-modulator runs. rshunt gives every node 1 TOhm to ground, a thousand times above the 1 GOhm DC paths of the loop benches, so floating nodes (the summer's top node, the capacitor plates between phases) keep a DC level while their switches are open. The loop margins and the noise estimate at tt moved by less than 3 degrees and 0.05 uV.
+- Fix: the recipe is gear, reltol 1e-4, cshunt 1e-16, rshunt 1e12 and a 10 ns step cap on the whole-modulator runs. rshunt gives every node 1 TOhm to ground, a thousand times above the 1 GOhm DC paths of the loop benches, so floating nodes (the summer's top node, the capacitor plates between phases) keep a DC level while their switches are open. It moves the operating points of nodes that float in .op, so the common-mode margin of int2 fell from 75.2 to 69.2 degrees at tt (65.7 at ff_hot, limit 60), while int1's margins moved by less than 3 degrees and the noise estimate by 0.05 uV.
 
 ## d kicked by the DAC drivers at ph2d
 - What: with reltol 1e-4, d dipped 112 mV at ph2d in every cycle, and with the default reltol one clear decision was reversed there.
@@ -185,3 +185,8 @@ Each entry gives what failed, the cause and the fix.
 - What: the first extraction gave 151 fF between vgp and vgn.
 - Cause: their Metal3 lines ran side by side through the capacitor array and in neighbouring trunks.
 - Fix: fixed line slots in the array and a set trunk order, which brought it to 79 fF.
+
+## Start-up run stalled at ss_cold
+- What: with the full recipe the ss_cold start-up run stopped with "timestep too small" 34.95 us in, 1 ns after the clock fell, while every other whole-modulator run completed.
+- Cause: the same solver stall as above, at another switching event.
+- Fix: the start-up bench uses a 7 ns step cap. On the same deck a 12 ns cap stalled 58.4 us in, and 7 ns ran through at ss_cold, tt and ff_hot.
