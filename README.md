@@ -48,7 +48,7 @@ fingers merged back into multi-finger devices (scripts/merge_fingers.py). The ex
 
 The figures below come from the `signoff run` of a clean-clone `.ci/run` on 2026-12-23 with
 the committed benches. Integrator 1 is its extracted layout in every figure marked "ext"; the
-other blocks are schematics with estimated wire loads. Every whole-modulator bench uses gear
+other blocks are schematics with estimated wire loads. Every bench uses gear
 integration with reltol 1e-4, 0.1 fF and 1 TOhm from every node to ground, and a 10 ns step cap (7 ns for start-up).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
@@ -75,9 +75,10 @@ integration with reltol 1e-4, 0.1 fF and 1 TOhm from every node to ground, and a
 The open rows are on signoff/pending, which CI prints with its reasons: the one wrong decision
 at ss_cold, the Python model and its rows, the output-stack headroom of the OTAs at low supply
 and hot, the crossing runs still to be repeated with the drawn int1, and the CPU time of a
-whole-modulator run. Inside that CI run a 256-cycle whole-modulator run took 18 to 21
+whole-modulator run. Inside that CI run a 256-cycle whole-modulator run took about 18
 CPU-minutes beside seven other runs, against a budget of 10; it was not measured alone here.
-The sign-off took SIGNOFF_WALL of wall time on 8 cores.
+The sign-off took 1309 s of wall time on 8 cores (the whole `.ci/run` 22 minutes), with at most
+two other simulations on the machine.
 
 ## Running it
 

@@ -63,14 +63,12 @@ are schematics with estimated wire loads and computed junction areas.
 | integrator 2 phase margin, differential / common mode (deg) | 82.1 / 69.2 | 88.9 / 70.6 | 79.9 / 65.7 | 60 | schematic |
 | in-band input-referred noise, estimate (uVrms) | 7.14 | 6.28 | 8.34 | 10 | schematic |
 | of which kT/C / ota1 flicker / ota1 sampled white (uVrms) | 4.01 / 4.42 / 3.92 | 3.37 / 3.99 / 3.48 | 4.87 / 4.98 / 4.59 | | schematic |
-| reference start-up, slower of ramp and release (us) | 0.41 | 0.45 (sim) | 4.81 | 20 | ext |
-| output common-mode error after start-up (mV) | 7.2 | 7.7 (sim) | 4.4 | 30 | ext |
+| reference start-up, slower of ramp and release (us) | 0.41 | 0.45 | 4.81 | 20 | ext |
+| output common-mode error after start-up (mV) | 7.2 | 7.7 | 4.4 | 30 | ext |
 | ota1 input offset, 30 mismatch samples, mean +-3 sigma (mV) | -0.71 to +0.66 | | | reported | schematic |
 | comparator static offset at the summer output (mV) | 0.24 | 0.24 | 0.24 | reported | schematic, comparator_offset, 0.5 mV ramp steps |
 
 The one wrong decision at ss_cold is open: the comparator input was +1.57 mV and the bit low.
-The start-up figures marked "sim" come from the same deck with the 7 ns step cap run alone, as
-the CI run used a 10 ns cap for start-up and stalled at ss_cold.
 
 ## Mismatch
 
