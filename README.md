@@ -76,7 +76,8 @@ The open rows are on signoff/pending, which CI prints with its reasons: the one 
 at ss_cold, the Python model and its rows, the output-stack headroom of the OTAs at low supply
 and hot, the crossing runs still to be repeated with the drawn int1, and the CPU time of a
 whole-modulator run. Inside that CI run a 256-cycle whole-modulator run took about 18
-CPU-minutes beside seven other runs, against a budget of 10; it was not measured alone here.
+CPU-minutes beside seven other runs, against a budget of 10, and `make convert` on a fresh clone took 17.1 CPU-minutes with one other
+simulation on the machine.
 The sign-off took 1309 s of wall time on 8 cores (the whole `.ci/run` 22 minutes), with at most
 two other simulations on the machine.
 
