@@ -190,3 +190,8 @@ Each entry gives what failed, the cause and the fix.
 - What: with the full recipe the ss_cold start-up run stopped with "timestep too small" 34.95 us in, 1 ns after the clock fell, while every other whole-modulator run completed.
 - Cause: the same solver stall as above, at another switching event.
 - Fix: the start-up bench uses a 7 ns step cap. On the same deck a 12 ns cap stalled 58.4 us in, and 7 ns ran through at ss_cold, tt and ff_hot.
+
+## Clock generator edges
+- What: the first grouped-edge clock generator gave ph1b a 1.2 ns falling edge, a ph1d lag of 2.5 to 5.1 ns, and a ph2d lag of 15.1 to 28.2 ns across the corners.
+- Cause: a NAND held half on by a slow guard ramp, a sense gate that also drove the 90 fF ph1db load, and a Schmitt-type sense that followed Vtn.
+- Fix: ph1b is taken from ph1, a small sense gate feeds separate drivers, and ph2d uses an NMOS-heavy 0.3 um sense on a falling ramp (lag spread 1.11 over the corners). ph2 trails ph1d by 0.4 ns so that phc stays 6 ns wide at ss_cold. Without rshunt in the recipe this generator stalled full runs at tt and ss_cold, and so did the old one at ss_cold; with the present recipe every whole-modulator run completes with it.
