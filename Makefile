@@ -3,7 +3,7 @@ CONFIG := signoff/modulator.toml
 CORNER ?= tt
 DCIN ?= 0.1
 
-.PHONY: all convert sine check test signoff tables bench mismatch layout layout-plot netlists headroom crossings clean
+.PHONY: all convert sine model check test signoff tables bench mismatch layout layout-plot netlists headroom crossings records plots clean
 
 all: convert
 
@@ -13,6 +13,10 @@ convert: netlists
 
 sine: netlists
 	signoff sim $(CONFIG) modulator_sine --corner $(CORNER)
+
+# Model SNDR at -3 dBFS with block parameters of one corner
+model: netlists
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 bench: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -52,6 +56,14 @@ headroom:
 # Shortest benches at the crossings of the specification's ranges: doc/crossings.md
 crossings: netlists
 	$(PYTHON) scripts/crossings.py
+
+# Model records at tt, ss_cold and ff_hot: SNDR against amplitude, DC sweep, overload: doc/records.md
+records: netlists
+	$(PYTHON) scripts/records.py
+
+# Datasheet plots from the run folders of a sign-off run
+plots:
+	$(PYTHON) scripts/plots.py $(RUNS)
 
 clean:
 	rm -rf build

@@ -1,8 +1,12 @@
+import dataclasses
 import sys
+import tomllib
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from moiremodulator import measure  # noqa: E402
+from moiremodulator import blocks, measure, model  # noqa: E402
 from moiremodulator.bench import Context  # noqa: E402
 from moiremodulator.kit import ROOT  # noqa: E402
 
@@ -45,7 +49,12 @@ run
 wrdata modulator_sine.txt {probes}
 .endc
 """
-    context.run("modulator_sine", "modulator -3 dBFS sine", body)
+    # The block runs for the model replay go beside the long run.
+    logs = blocks.run_all(context, [
+        ("modulator_sine", "modulator -3 dBFS sine", body),
+        ("ota_dc", "ota1 and ota2 gain and swing", blocks.ota_dc_deck()),
+        ("int1_step", "int1 step for slew and settling", blocks.step_deck("int1")),
+    ])
 
     trace = measure.read_wrdata(context.folder / "modulator_sine.txt", SIGNALS)
     time = trace["time"]
@@ -82,6 +91,48 @@ wrdata modulator_sine.txt {probes}
 
     register = measure.bits_from_register(time, trace["q"], time, trace["clk"], threshold, start, CYCLES)
     print(measure.figure_line("mean", measure.sinc2_mean(register)))
+
+    # MODEL REPLAY
+    # A replay of a loop that lost its decisions or its bits would agree with a broken loop,
+    # so it is compared only when every loop and bit-path row of the window holds.
+    broken = loop_faults({"x2_step_error_pct": step_error / measure.FULL_SCALE * 100, "bit_errors": wrong,
+                          "d_changes": changes, "register_misses": misses})
+    figures = blocks.ota_dc_figures(context.folder, logs["ota_dc"])["ota1"]
+    figures.update(blocks.step_figures(context.folder, "int1", context.vdd))
+    loop = model.from_netlist(context.netlist.read_text(), context.cap_corner)
+    first = dataclasses.replace(loop.first, gain=figures["gain"], tau=figures["tau"], slew_rate=figures["slew"],
+                                window=figures["window"], swing=figures["swing"])
+    loop = dataclasses.replace(loop, first=first)
+    u = (sampled["inp"] - sampled["inn"])[:-1]
+    transistor = sampled["x1p"] - sampled["x1n"]
+    replayed = model.replay_first_integrator(loop, u, bits, transistor[0])
+    closed = model.simulate(loop, u)
+    np.savetxt(context.folder / "model_replay.txt", np.column_stack([transistor, replayed]),
+               header="x1 sampled before ph1 falls, transistors and model replay (V)")
+    transistor_peak = np.max(np.abs(transistor[1:]))
+    replay_peak = np.max(np.abs(replayed[1:]))
+    print(measure.figure_line("model_int1_swing_pct", replay_peak / measure.FULL_SCALE * 100))
+    print(measure.figure_line("model_closed_loop_swing_pct", np.max(np.abs(closed.x1)) / measure.FULL_SCALE * 100))
+    print(measure.figure_line("model_worst_cycle_error_pct",
+                              np.max(np.abs(replayed - transistor)) / measure.FULL_SCALE * 100))
+    if broken:
+        print("model_error_pct not given, the loop fails: " + ", ".join(broken))
+    else:
+        print(measure.figure_line("model_error_pct", abs(replay_peak - transistor_peak) / transistor_peak * 100))
+
+
+def loop_faults(figures):
+    """Loop and bit-path figures of the window beyond their rows' limits in signoff/modulator.toml."""
+    with open(ROOT / "signoff" / "modulator.toml", "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    faults = []
+    for name, value in figures.items():
+        limits = [row["max"] for row in rows if row["figure"] == f"modulator_sine.{name}"]
+        if not limits:
+            raise ValueError(f"no row of signoff/modulator.toml judges modulator_sine.{name}")
+        if value > min(limits):
+            faults.append(f"{name} {value:g} (at most {min(limits):g})")
+    return faults
 
 
 if __name__ == "__main__":

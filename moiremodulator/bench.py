@@ -1,4 +1,5 @@
 import os
+import re
 from pathlib import Path
 
 from moiremodulator.kit import ROOT, run_ngspice, spiceinit
@@ -20,6 +21,19 @@ class Context:
         for path in [self.header, self.netlist]:
             if not path.is_file():
                 raise RuntimeError(f"signoff file {path} is missing")
+
+    @property
+    def cap_corner(self):
+        """typ, wcs or bcs: the MIM capacitor corner that the header loads."""
+        match = re.search(r"^\.lib\s+\S*cornerCAP\.lib\s+cap_(typ|wcs|bcs)\s*$", self.header.read_text(), re.M)
+        if not match:
+            raise RuntimeError(f"{self.header} loads no cap_cmim corner")
+        return match.group(1)
+
+    @property
+    def temperature(self):
+        """Kelvin."""
+        return float(os.environ["SIGNOFF_TEMP"]) + 273.15
 
     def run(self, name, title, body):
         """Run a deck of ours under signoff's models and cells; return its log."""

@@ -323,3 +323,84 @@ def trip_point(levels, bits):
         raise ValueError(f"the decisions do not change once from 0 to 1 along the ramp ({changes} changes)")
     first = int(np.argmax(bits))
     return float((levels[first - 1] + levels[first]) / 2)
+
+
+# INTEGRATOR STEP
+
+def step_dynamics(t, v, t_start, t_end, t_sample):
+    """Slew rate, closed-loop time constant and settling window of one integrator step.
+
+    The step starts at t_start (ph2d) and its final value is read at t_end. The slew rate is
+    the fastest move toward the final value, so the kick against it at ph2d is left out. The
+    time constant comes from the last entries into the 1 % and 0.1 % bands, which holds for
+    a tail that rings. Returns (slew in V/s, tau in s, window t_sample - t_start in s, step in V).
+    """
+    t, v = _as_trace(t, v)
+    if not t_start < t_end <= t_sample:
+        raise ValueError("the step needs t_start < t_end <= t_sample")
+    coarse = settle_time(t, v, t_start, t_end, rel_tol=1e-2)
+    fine = settle_time(t, v, t_start, t_end, rel_tol=1e-3)
+    if fine <= coarse:
+        raise ValueError("the step enters the 0.1 % band no later than the 1 % band")
+    initial = float(np.interp(t_start, t, v))
+    final = float(np.interp(t_end, t, v))
+    window = (t >= t_start) & (t <= t_start + fine)
+    times, values = t[window], v[window]
+    if len(times) < 3:
+        raise ValueError("too few points in the step to take a slope")
+    slope = np.diff(values) / np.diff(times)
+    slew = float(np.max(np.sign(final - initial) * slope))
+    if slew <= 0:
+        raise ValueError("the trace never moves toward its final value")
+    return slew, (fine - coarse) / math.log(10), t_sample - t_start, final - initial
+
+
+# OUTPUT SWING
+
+def swing_at_margin(levels, margins, limit):
+    """Output level at which the least saturation margin first falls to limit.
+
+    levels is a sweep walking out from zero (either sign) and margins the least margin of
+    any device at each level. Returns the interpolated |level|, or None when the margin stays
+    above limit over the whole sweep.
+    """
+    levels, margins = np.asarray(levels, dtype=float), np.asarray(margins, dtype=float)
+    if levels.ndim != 1 or levels.shape != margins.shape or len(levels) < 2:
+        raise ValueError("levels and margins must be records of one length, at least two")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(margins))):
+        raise ValueError("levels or margins hold NaN or infinity")
+    magnitude = np.abs(levels)
+    if np.any(np.diff(magnitude) <= 0):
+        raise ValueError("the sweep does not walk out from zero")
+    if margins[0] < limit:
+        return 0.0
+    below = np.nonzero(margins < limit)[0]
+    if len(below) == 0:
+        return None
+    last, first = below[0] - 1, below[0]
+    fraction = (margins[last] - limit) / (margins[last] - margins[first])
+    return float(magnitude[last] + fraction * (magnitude[first] - magnitude[last]))
+
+
+# NOISE FIT
+
+def fit_noise(frequency, density, white_band, flicker_band):
+    """Fit S(f) = white + kf / f to a noise density in V^2/Hz.
+
+    The white level is the median of the density over white_band, and kf the median of
+    (S - white) f over flicker_band. Returns (white in V^2/Hz, kf in V^2).
+    """
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or len(frequency) < 4:
+        raise ValueError("frequency and density must be records of one length")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))) or np.any(density < 0):
+        raise ValueError("the spectrum holds NaN, infinity or a negative density")
+    bands = []
+    for low, high in (white_band, flicker_band):
+        inside = (frequency >= low) & (frequency <= high)
+        if np.count_nonzero(inside) < 2:
+            raise ValueError(f"fewer than two points between {low:g} and {high:g} Hz")
+        bands.append(inside)
+    white = float(np.median(density[bands[0]]))
+    flicker = float(np.median((density[bands[1]] - white) * frequency[bands[1]]))
+    return white, max(flicker, 0.0)

@@ -1,29 +1,13 @@
-import importlib.util
 import math
 from dataclasses import dataclass
 from typing import NamedTuple
 
 import numpy as np
 
-from moiremodulator.kit import ROOT
+from moiremodulator.blocks import BAND, BOLTZMANN, CAP_AREA, CAP_CORNER, CAP_PERIMETER, OSR
 from moiremodulator.measure import FULL_SCALE, bipolar
 from moiremodulator.netlist import parse_value, subcircuit
 
-
-def _noise_bench():
-    spec = importlib.util.spec_from_file_location("noise_bench", ROOT / "benches" / "noise.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-_bench = _noise_bench()
-BOLTZMANN = _bench.BOLTZMANN
-OSR = _bench.OSR
-BAND = _bench.BAND
-CAP_AREA = _bench.CAP_AREA
-CAP_PERIMETER = _bench.CAP_PERIMETER
-CAP_CORNER = _bench.CAP_CORNER
 
 CLOCK = 2 * OSR * BAND  # 1.024 MHz
 SETTLING_WINDOW = 465e-9  # phase 2 from ph2d to ph1 rising

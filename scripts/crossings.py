@@ -34,6 +34,7 @@ BENCHES = [
     ("bias", "startup"),
     ("bias, ota1, ota2", "ota_headroom"),
     ("ota1, int1_sc", "noise"),
+    ("whole loop, model", "model"),
 ]
 
 UNITS = ("_ns", "_us", "_mv", "_uw", "_deg", "_uvrms", "_pct")

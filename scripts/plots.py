@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -73,7 +74,55 @@ def startup():
     figure.savefig(OUT / "startup.png")
 
 
+def replay():
+    data = np.loadtxt(RUNS / "modulator_sine" / "tt" / "model_replay.txt", ndmin=2)
+    if data.shape[1] != 2:
+        raise SystemExit("model_replay.txt must hold two columns")
+    transistor, replayed = data.T / measure.FULL_SCALE * 100
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4), dpi=110, sharex=True,
+                                         gridspec_kw={"height_ratios": [3, 1]})
+    cycles = np.arange(len(transistor))
+    top.plot(cycles, transistor, ".", markersize=3, label="transistors (x1 sampled before ph1 falls)")
+    top.plot(cycles, replayed, linewidth=0.8, label="model replay of the same input and bits")
+    top.set_ylabel("x1 (% of full scale)")
+    top.legend(fontsize=7)
+    top.grid(alpha=0.3)
+    bottom.plot(cycles, replayed - transistor, linewidth=0.8, color="tab:red")
+    bottom.set_ylabel("difference (%)")
+    bottom.set_xlabel("cycle of the 256-cycle window")
+    bottom.grid(alpha=0.3)
+    figure.suptitle("First integrator, transistors against the model at tt (extracted int1)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(OUT / "model_replay.png")
+
+
+def integrator_step():
+    folder = RUNS / "int1_step" / "tt"
+    names = ["x1p", "x1n", "ph1", "ph2", "ph2d"]
+    for device in json.loads((folder / "int1_stack.json").read_text())["devices"]:
+        names += [f"{device}_vds", f"{device}_vdsat"]
+    trace = measure.read_wrdata(folder / "int1_step.txt", names)
+    time = trace["time"]
+    edge = measure.crossings(time, trace["ph2d"], VDD / 2, rising=True)
+    edge = edge[edge > time[0] + 2e-9][0]
+    window = (time > edge - 20e-9) & (time < edge + 200e-9)
+    x1 = (trace["x1p"] - trace["x1n"]) * 1e3
+    figure, axis = plt.subplots(figsize=(7, 3.2), dpi=110)
+    axis.plot((time[window] - edge) * 1e9, x1[window], linewidth=0.8, label="x1 (differential)")
+    axis.plot((time[window] - edge) * 1e9, trace["ph2d"][window] * 100 - 250, color="0.6", linewidth=0.8,
+              label="ph2d (scaled)")
+    axis.set_xlabel("time from ph2d rising (ns)")
+    axis.set_ylabel("mV")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    axis.set_title("Integrator 1 step of 2 FS at the Cs1 bottom plates, tt (extracted int1)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(OUT / "int1_step.png")
+
+
 if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
     sine_swing()
     startup()
+    replay()
+    integrator_step()
