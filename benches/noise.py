@@ -20,7 +20,7 @@ def main():
     direct, folded = blocks.noise_parts(frequency, density)
     ota = math.sqrt(direct + folded)
 
-    cs1 = capacitor_arrays(context.netlist.read_text(), context.cap_corner)["cs1"]
+    cs1 = capacitor_arrays(context.netlist.read_text(), context.cap_corner, cells=["int1_sc"])["cs1"]
     ktc = math.sqrt(4 * BOLTZMANN * context.temperature / (cs1.capacitance * OSR))
     total = math.sqrt(ktc ** 2 + ota ** 2)
 

@@ -269,14 +269,15 @@ def _elements(text, cell, model):
     return found
 
 
-def capacitor_arrays(text, corner="typ"):
+def capacitor_arrays(text, corner="typ", cells=tuple(ARRAYS)):
     """Unit counts and capacitance per side of Cs1, Ci1, Cs2, Ci2, C0, C1 and C2, plus the summer's top-node load.
 
     Units are found by the two nodes they join, in either order. Both sides of an array must
-    hold the same number of units.
+    hold the same number of units. cells limits the search to some of int1_sc, int2_sc and summer.
     """
     arrays = {}
-    for cell, wanted in ARRAYS.items():
+    for cell in cells:
+        wanted = ARRAYS[cell]
         units = {}
         for nodes, parameters in _elements(text, cell, "cap_cmim"):
             if len(nodes) != 2 or "w" not in parameters or "l" not in parameters:
@@ -292,6 +293,8 @@ def capacitor_arrays(text, corner="typ"):
                 raise ValueError(f"{name} of {cell} has {counts[0]} units on one side and {counts[1]} on the other")
             arrays[name] = Array(counts[0], sum(map(sum, found)) / 2)
 
+    if "summer" not in cells:
+        return arrays
     loads = {node: 0.0 for node in SUMMER_TOP}
     for nodes, parameters in _elements(text, "summer", "cparasitic"):
         for node in SUMMER_TOP:

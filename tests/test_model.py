@@ -317,3 +317,11 @@ def test_netlist_errors():
 
     with pytest.raises(ValueError):
         model.capacitor_arrays(cells("int1_sc", "int2_sc", "summer"), "fast")
+
+
+def test_netlist_counts_of_one_cell():
+    arrays = model.capacitor_arrays(cells("int1_sc"), cells=["int1_sc"])
+    assert set(arrays) == {"cs1", "ci1"}
+    assert arrays["cs1"].units == 4
+    with pytest.raises(ValueError):
+        model.capacitor_arrays(cells("int2_sc"), cells=["int1_sc"])
