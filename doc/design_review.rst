@@ -31,8 +31,10 @@ requirement was eased. A second reading of the plan added the last three rows.
      - The model's first integrator is run open loop with noise off, replaying the transistor
        run's input samples and bits from the transistor's x1 at the window start. The
        closed-loop swing is printed and gates nothing.
-     - ``modulator_sine`` with the model replay and its unit test. Not built yet, listed in
-       signoff/pending.
+     - ``modulator_sine`` (model_error_pct, printed only when the loop and bit-path rows of
+       the window hold); ``tests/test_model.py`` (``test_replay_*``: an ideal loop's own bits
+       reproduce its x1 exactly, a doubled k1 disagrees); ``tests/test_blocks.py``
+       (``test_replay_gate_reads_the_rows``)
    * - 3
      - The settling budget left out the ph2d kick and slewing; at ss_cold the 2 FS step took
        198 to 237 ns against 200 ns.
@@ -62,13 +64,15 @@ requirement was eased. A second reading of the plan added the last three rows.
      - Medium
      - The Cs1 fault is attached to the noise row. The fault that moves a model figure is summer
        C1 of one unit instead of twelve, which turns the loop unstable.
-     - The two circuit faults. Not built yet, listed in signoff/pending.
+     - ``[[fault]] cs1_one_unit`` fails the noise row and ``[[fault]] summer_c1_one_unit``
+       fails the model's sndr row (28.4 dB at tt from a ``signoff sim`` of the model bench on
+       a patched copy).
    * - 7
      - With k2 = 1/2 the second integrator clips for DC inputs above 0.88 of full scale.
      - Medium
      - k2 = 1/4 (Cs2 : Ci2 = 2 : 8) and summer weights 1 : 12 : 24.
-     - ``modulator_dc``; the model's DC sweep to 0.95 of full scale. The sweep is not built
-       yet and is listed in signoff/pending.
+     - ``modulator_dc``; the model's DC sweep to 0.95 of full scale (``make records``,
+       doc/records.md).
    * - 8
      - The model replay feeds the transistor's own bits to the model's first integrator. With
        the summer's C2 switches on the wrong phase the loop is first order, yet the swing,
@@ -82,9 +86,10 @@ requirement was eased. A second reading of the plan added the last three rows.
      - Integrator 1's layout is checked as two separate leaves, so crossed wiring between
        ota1 and int1_sc would pass every check.
      - High
-     - int1 is drawn, checked and extracted as one cell. int1_step runs on that netlist and
-       a crossed int1 wire is planted.
-     - Not built yet, listed in signoff/pending.
+     - int1 is drawn, checked and extracted as one cell, and every bench that uses integrator
+       1 runs on that netlist. The planted layout fault leaves one Ci1 unit unconnected.
+     - signoff/integrator1.toml (DRC, LVS, extraction, ``[[fault]] ci1_unit_open`` caught by
+       LVS); ``int1_step`` and ``int1_loop`` on the extracted int1
    * - 10
      - The only start-up run is a 10 us supply ramp, whose displacement current can start a
        reference with a dead start-up branch.
@@ -146,3 +151,41 @@ failing case and what now covers it.
      - int1_loop loads x1 with integrator 2, the summer and the comparator. CPU times name
        their conditions. The kit flip-flop comes only from signoff.
      - ``int1_loop`` at every corner; README
+
+Model
+-----
+
+The model was built with its parameters taken from block runs at each corner, and its
+findings were worked through the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 15
+     - The model clips each OTA where the least margin of its devices over Vdsat falls to
+       50 mV. At ss_cold ota1 reaches that at 0.093 V differential (15.5 % of full scale, set
+       by the NMOS cascode), below the transistors' sampled x1 peak of 25.9 %, so the model's
+       SNDR at ss_cold falls to 44.6 dB although the transistor loop converts there.
+     - High
+     - The output stacks need less Vdsat. Open on signoff/pending with the OTA headroom.
+     - ``model`` at ss_cold (sndr); ``modulator_sine`` (model_error_pct);
+       ``make headroom``
+   * - 16
+     - One record of 2^17 samples holds 128 bins in the band, and its SNDR moves by about
+       0.8 dB between noise seeds, enough to pass or fail a row by the draw.
+     - Medium
+     - The model bench averages signal, noise and harmonic power over eight fixed seeds.
+     - ``model`` (sndr_db)
+   * - 17
+     - The comparator's own noise cannot be simulated, because ngspice's devices are silent
+       in a transient and a StrongARM has no steady operating point for .noise.
+     - Low
+     - The summer's reset noise on its top node (kT/C of C0 + C1 + C2 and its wiring) stands
+       in for the comparator noise. It is shaped by the loop like the comparator offset.
+     - ``model`` (comparator_noise_uvrms)

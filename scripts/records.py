@@ -19,7 +19,7 @@ import model as model_bench  # noqa: E402
 from moiremodulator import measure, model  # noqa: E402
 from moiremodulator.bench import Context  # noqa: E402
 
-AMPLITUDES_DBFS = tuple(range(-100, 1, 5))
+AMPLITUDES_DBFS = tuple(range(-100, -4, 5)) + (-3, -2, -1, 0)
 DC_LEVELS = np.round(np.arange(-0.95, 0.951, 0.05), 2)
 DC_RECORD = 2 ** 14
 OVERLOAD = {"level": 0.5, "overload": 1.2, "before": 2048, "during": 1024, "after": 4096}
