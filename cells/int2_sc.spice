@@ -57,8 +57,8 @@ xrpmn crop ph2 vcm vss sg13_lv_nmos w=1u l=0.25u
 xrpmp crop ph2b vcm vdd sg13_lv_pmos w=2u l=0.13u
 xrnmn cron ph2 vcm vss sg13_lv_nmos w=1u l=0.25u
 xrnmp cron ph2b vcm vdd sg13_lv_pmos w=2u l=0.13u
-xrpc crcp ph1 cmc vss sg13_lv_nmos w=1u l=0.18u
-xrnc crcn ph1 cmc vss sg13_lv_nmos w=1u l=0.18u
+xrpc crcp ph1 cmc vss sg13_lv_nmos w=0.5u l=0.13u ; small, because its gate current flows into cmc
+xrnc crcn ph1 cmc vss sg13_lv_nmos w=0.5u l=0.13u
 xrpb crcp ph2 vbn vss sg13_lv_nmos w=1u l=0.18u
 xrnb crcn ph2 vbn vss sg13_lv_nmos w=1u l=0.18u
 

@@ -184,11 +184,11 @@ def mim(size):
 # DEVICE TABLES
 # Nets are named as in int1: ota1's inside nets start with "xota.", int1_sc's with "xsc.".
 
-P_TAIL = ("p", "20u", "6u", 2)  # xmtail, xmsrcn, xmsrcp: 10 um fingers
+P_TAIL = ("p", "20u", "3u", 2)  # xmtail, xmsrcn, xmsrcp: 10 um fingers, half a vbp unit
 P_INPUT = ("p", "20u", "0.5u", 2)
 P_CASCODE = ("p", "10u", "0.35u", 2)
-N_SINK = ("n", "15.72u", "8u", 2)  # 7.86 um fingers, as the PCell draws 173u/22
-N_TRIM = ("n", "16u", "8u", 2)
+N_SINK = ("n", "15.86u", "4u", 2)  # 7.93 um fingers, 348.92u/44
+N_TRIM = ("n", "16u", "4u", 2)  # half a vbn unit
 N_CASCODE = ("n", "10u", "1u", 2)
 
 OTA = {
@@ -228,10 +228,10 @@ INPUT_ROW_2 = "BA" * 22 + "B"
 
 ROWS = [
     # FOLDING SINKS, WITH THE CMFB TRIM PAIR IN THE MIDDLE ROW
-    Row("sinks1", "n", "vss", ota_units("npnppnpn", "vss")),
-    Row("sinks2", "n", "vss", ota_units("pnspntnp", "vss")),
-    Row("sinks3", "n", "vss", ota_units("npnppnpn", "vss")),
-    Row("ncascodes", "n", "vss", ota_units("abbaab", "vss")),
+    Row("sinks1", "n", "vss", ota_units("npnppnpnnpnppnpn", "vss")),
+    Row("sinks2", "n", "vss", ota_units("pnspntnppnspntnp", "vss")),
+    Row("sinks3", "n", "vss", ota_units("npnppnpnnpnppnpn", "vss")),
+    Row("ncascodes", "n", "vss", ota_units("abbaab" * 3, "vss")),
 
     # NMOS SWITCHES
     Row("nswitches", "n", "vss", [
@@ -259,10 +259,10 @@ ROWS = [
     Row("ncmfb", "n", "vss", [
         switch("xsc.xropn", "n", "1u", "0.25u", 1, "xsc.crop", "ph1", "outp"),
         switch("xsc.xrpmn", "n", "1u", "0.25u", 1, "xsc.crop", "ph2", "vcm"),
-        switch("xsc.xrpc", "n", "1u", "0.18u", 1, "xsc.crcp", "ph1", "cmc"),
+        switch("xsc.xrpc", "n", "0.5u", "0.13u", 1, "xsc.crcp", "ph1", "cmc"),
         switch("xsc.xrpb", "n", "1u", "0.18u", 1, "xsc.crcp", "ph2", "vbn"),
         switch("xsc.xrnb", "n", "1u", "0.18u", 1, "xsc.crcn", "ph2", "vbn"),
-        switch("xsc.xrnc", "n", "1u", "0.18u", 1, "xsc.crcn", "ph1", "cmc"),
+        switch("xsc.xrnc", "n", "0.5u", "0.13u", 1, "xsc.crcn", "ph1", "cmc"),
         switch("xsc.xrnmn", "n", "1u", "0.25u", 1, "xsc.cron", "ph2", "vcm"),
         switch("xsc.xronn", "n", "1u", "0.25u", 1, "xsc.cron", "ph1", "outn"),
     ]),
@@ -300,9 +300,9 @@ ROWS = [
     ]),
 
     # PMOS CASCODES, TAIL AND FOLDING SOURCES
-    Row("pcascodes", "p", "vdd", ota_units("CDDCCDDCCDDC", "vdd")),
-    Row("sources1", "p", "vdd", ota_units("TTNPTNPTNPTT", "vdd")),
-    Row("sources2", "p", "vdd", ota_units("TTPNTPNTPNTT", "vdd")),
+    Row("pcascodes", "p", "vdd", ota_units("CDDC" * 7 + "CD", "vdd")),
+    Row("sources1", "p", "vdd", ota_units("TTNPTNPTNPTT" + "TTPNTPNTPNTT", "vdd")),
+    Row("sources2", "p", "vdd", ota_units("TTPNTPNTPNTT" + "TTNPTNPTNPTT", "vdd")),
 ]
 
 

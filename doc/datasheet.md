@@ -70,6 +70,25 @@ are schematics with estimated wire loads and computed junction areas.
 
 The one wrong decision at ss_cold is open: the comparator input was +1.57 mV and the bit low.
 
+## After the output-stack resizing
+
+The output stacks of ota1 and ota2 were then resized to keep 50 mV over Vdsat at the settled
+swing at every combination of process, supply (1.08 to 1.32 V) and temperature (-40 to 125 C).
+`make headroom` now gives a least margin of 59.7 mV (ota1 PMOS source, ss, 1.08 V, 125 C).
+The benches that judge the OTAs were rerun one at a time, with int1 extracted from the redrawn
+layout where it takes part. The whole-modulator benches (modulator_dc, modulator_sine, startup)
+were not rerun, so power, conversion and start-up above predate the change. The bias draws
+15.6 uA more at tt, which puts about 19 uW on the 201.7 uW above.
+
+| Figure | tt | ss_cold | ff_hot | Limit | Source |
+|---|---|---|---|---|---|
+| integrator 1 settling to 0.1 % from ph2d (ns) | 74.3 | 106.1 | 57.9 | 200 | ext |
+| integrator 1 phase margin, differential / common mode (deg) | 74.0 / 91.1 | 74.3 / 90.7 | 72.6 / 90.8 | 60 | ext |
+| integrator 2 phase margin, differential / common mode (deg) | 81.8 / 77.6 | 88.5 / 78.2 | 79.7 / 75.5 | 60 | schematic |
+| in-band input-referred noise, estimate (uVrms) | 7.48 | 6.57 | 8.73 | 10 | schematic |
+| ota1 input offset, 30 mismatch samples, mean +-3 sigma (mV) | -0.75 to +0.67 | -0.68 to +0.63 | -0.92 to +0.81 | reported | schematic |
+| least Vds over Vdsat of the OTA output stacks, 45 combinations (mV) | 59.7 | | | 50 | schematic |
+
 ## Mismatch
 
 `make mismatch` runs fixed-seed mismatch samples at tt. In the recorded run the comparator's

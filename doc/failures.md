@@ -157,9 +157,34 @@ Each entry gives what failed, the cause and the fix.
 - Fix: scripts/merge_fingers.py joins parallel fingers of one model, length, gate and bulk into one multi-finger device with the summed width and junction areas, drops shorted dummies, and keeps every parasitic capacitor. The merged netlist is the one simulated.
 
 ## Output stacks short of headroom at low supply and hot
-- What: with vcmi tracking the fold node, the OTA input pairs and tails keep at least 96 mV over Vdsat at every combination of process, supply and temperature, but the cascodes and current sources of ota1 and ota2 fall below 50 mV at the settled swing in 22 of 45 combinations, down to -57.6 mV (ota1 NMOS cascode, ss, 1.08 V, 125 C).
-- Cause: at 1.08 V the sink and cascode need 0.39 to 0.40 V of Vdsat below vcm - 90 mV, which leaves 0.45 V, and the PMOS side is as tight. Regenerating the cascode gates to share the room evenly moved cmc up to 22 mV off vbn, because the sinks no longer copied the vbn unit's drain voltage.
-- Fix: not yet. It needs output-stack devices with less Vdsat in ota1 and ota2. The old cascode gate generators stay, and vcmi comes from a fold replica on a sink of its own.
+- What: with vcmi tracking the fold node, the OTA input pairs and tails kept at least 96 mV over Vdsat at every combination of process, supply and temperature, but the cascodes and current sources of ota1 and ota2 fell below 50 mV at the settled swing in 22 of 45 combinations, down to -57.6 mV (ota1 NMOS cascode, ss, 1.08 V, 125 C).
+- Cause: at 1.08 V each side of the output has 0.45 V for two devices, and with the 50 mV margin on each the two Vdsat must stay under 0.35 V. At ss, 1.08 V, 125 C the sink and NMOS cascode took 0.215 and 0.181 V, and the PMOS source and cascode 0.252 and 0.165 V. The fold nodes sat near vbn, which left the sinks 120 mV and the NMOS cascodes -58 mV.
+- First attempt: the cascode gates were regenerated to share the room evenly. cmc moved up to 22 mV off vbn, because the sinks no longer copied the vbn unit's drain voltage. The old generators stayed, and vcmi came from a fold replica on a sink of its own.
+- Second attempt, the fix: the output stacks of both OTAs run at a third to a quarter of their density. The vbn unit is 32u/4u and the vbp unit 40u/3u (twice as wide, half as long, same area), so the sinks, sources and tail keep their area and their units. The NMOS cascodes are three times and the PMOS cascodes two and a half times as wide. At ss, 1.08 V, 125 C the four Vdsat are now 0.166, 0.153, 0.178 and 0.150 V. The vbn unit sits under a copy of the NMOS cascode, with its gate 0.25 V below the cascode drain on a resistor, and its PMOS source under a copy of the PMOS cascode. The sinks so copy the unit at whatever level vcn sets, and cmc stays near vbn. ncs is 0.13 vdd plus the replica current in 30 kOhm, which lets the fold nodes rise from 0.19 V cold to 0.24 V hot. pcs is vdd less 0.18 vdd and the replica current in 13 kOhm, nearly flat over temperature.
+- Result: `make headroom` finds no combination below 50 mV. The least margins are 59.7 mV (ota1 PMOS source, ss, 1.08 V, 125 C) and 60.1 mV (ota2, same device and combination). The input pairs keep at least 127.6 mV and the tails 231.6 mV. cmc - vbn runs from -8.0 to +10.1 mV in ota1 and from -1.7 to +4.2 mV in ota2, against -3.3 to +2.6 mV before. The bias draws 15.6 uA more at tt (the two dividers and the level shift), about 19 uW at 1.2 V. The whole-modulator benches were not rerun.
+
+| Bench | tt | ss_cold | ff_hot | Before (tt / ss_cold / ff_hot) |
+|---|---|---|---|---|
+| int1_loop, differential / common mode (deg) | 74.0 / 91.1 | 74.3 / 90.7 | 72.6 / 90.8 | 73.2 / 87.8, 73.9 / 88.1, 71.7 / 86.5 |
+| int2_loop, differential / common mode (deg) | 81.8 / 77.6 | 88.5 / 78.2 | 79.7 / 75.5 | 82.1 / 69.2, 88.9 / 70.6, 79.9 / 65.7 |
+| int1_step settling (ns) | 74.3 | 106.1 | 57.9 | 71.3, 99.9, 56.7 |
+| noise (uVrms) | 7.48 | 6.57 | 8.73 | 7.14, 6.28, 8.34 |
+| ota1 offset, mean +-3 sigma (mV) | -0.75 to +0.67 | -0.68 to +0.63 | -0.92 to +0.81 | -0.71 to +0.66 at tt |
+
+## Start-up kick held on by the new vbn unit
+- What: with the vbn unit at 32u/4u the start-up kick sat at 0.34 to 0.50 V cold and raised the reference current to 7.5 uA a unit at ss, 1.32 V, -40 C, against 3.8 uA.
+- Cause: vbn fell to 0.25 V at tt, -40 C, too low for the detector to win against the pull-up.
+- Fix: the detector sits on vbnd, 0.25 V above vbn. kick now stays below 4 mV.
+
+## vcp and the vbn unit held each other off
+- What: int1_step at ss_cold gave no settling figure. The outputs sat 200 mV above vcm, with vcp at 0.95 V, vbn at 0.095 V and kick at vdd.
+- Cause: the PMOS cascode over the vbn unit takes its gate from vcp, and vcp is pulled down by two vbn units, so both could rest off. The kick only pulled vbp.
+- Fix: the kick also pulls vcp. Scratch start-ups of bias, ota1 and ota2, from a supply ramp and from every node at zero with the supply up, settled within 4 us at six corners.
+
+## Gate current of the CMFB switches into cmc
+- What: int2_loop at ff_hot gave no figure, because the phase-1 outputs sat 8.1 mV from vcm (limit 5 mV).
+- Cause: in phase 1 the 1u/0.18u switches from Cr to cmc have their gates at vdd. With cmc following the lower vbn (0.134 V, was 0.239 V) each passed 0.21 nA of gate current into cmc, and the bench's 1 GOhm common-mode path turns that into the output error.
+- Fix: 0.5u/0.13u switches in int1_sc and int2_sc, drawn in int1 as well.
 
 ## Operating points of the headroom bench did not converge cold
 - What: ota_headroom found no operating point at sf, 1.2 V, 27 C and fs, 1.32 V, 27 C.
