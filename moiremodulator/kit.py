@@ -50,7 +50,11 @@ def run_ngspice(deck, workdir, name="run", init=None):
     """Run one batch deck in workdir and return its log; raise on an ngspice error."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(init or spiceinit())
+    # Decks may run side by side in one folder, so the shared .spiceinit is replaced whole
+    # and never seen half written.
+    staged = workdir / f".spiceinit.{name}"
+    staged.write_text(init or spiceinit())
+    os.replace(staged, workdir / ".spiceinit")
     (workdir / f"{name}.sp").write_text(deck)
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not on PATH")
