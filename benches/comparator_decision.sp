@@ -1,7 +1,9 @@
 comparator decision time for 1 mV at the summer output
 
 .param tclk = {1/1.024meg}
-.param dv = 1.05m
+.param ysum = 38.9m
+.param ubig = 400m
+.param x1diff = {(ysum - ubig)/12}
 
 * SUPPLIES AND CLOCK
 vsupply vdd 0 pwl(0 0 1u {vdd})
@@ -17,14 +19,15 @@ xdecouple vcm vss cparasitic c=10p
 
 * INPUTS
 * The sign of the difference alternates every cycle and changes in mid phase 2, so every cycle's decision flips d.
-vsigp sigp 0 pulse({vdd/2 + dv/2} {vdd/2 - dv/2} {1.5u + 0.75*tclk} 1n 1n {tclk - 1n} {2*tclk})
-vsign sign 0 pulse({vdd/2 - dv/2} {vdd/2 + dv/2} {1.5u + 0.75*tclk} 1n 1n {tclk - 1n} {2*tclk})
-rinp sigp inp 1k
-rinn sign inn 1k
-rx1p sigp x1p 1k
-rx1n sign x1n 1k
-rx2p sigp x2p 1k
-rx2n sign x2n 1k
+* u + 12 x1 + 24 x2 is ysum, about 1.05 mV at the comparator, made of a large u with the same sign and an
+* opposing x1. The summer's input switches then differ most between the two sides, which is where the
+* comparator's kickback into the summer once reversed 1.5 mV decisions.
+vup inp 0 pulse({vdd/2 + ubig/2} {vdd/2 - ubig/2} {1.5u + 0.75*tclk} 1n 1n {tclk - 1n} {2*tclk})
+vun inn 0 pulse({vdd/2 - ubig/2} {vdd/2 + ubig/2} {1.5u + 0.75*tclk} 1n 1n {tclk - 1n} {2*tclk})
+vx1p x1p 0 pulse({vdd/2 + x1diff/2} {vdd/2 - x1diff/2} {1.5u + 0.75*tclk} 1n 1n {tclk - 1n} {2*tclk})
+vx1n x1n 0 pulse({vdd/2 - x1diff/2} {vdd/2 + x1diff/2} {1.5u + 0.75*tclk} 1n 1n {tclk - 1n} {2*tclk})
+rx2p mid x2p 1k
+rx2n mid x2n 1k
 
 * CIRCUIT
 xclkgen vdd vss clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phc clkgen
@@ -33,14 +36,16 @@ xcomparator vddc vss yp yn phc d db comparator
 xregister q qb clk d vdd vdd vss sg13g2_dfrbp_1
 
 * LOADS
-xload1 ph1 vss cparasitic c=0.3p
-xload2 ph1b vss cparasitic c=0.3p
-xload3 ph2 vss cparasitic c=0.3p
-xload4 ph2b vss cparasitic c=0.3p
-xload5 ph1d vss cparasitic c=1p
-xload6 ph1db vss cparasitic c=1p
-xload7 ph2d vss cparasitic c=1p
-xload8 ph2db vss cparasitic c=1p
+* The clock generator bench's switch loads less the summer's own gate charge, and routing on phc.
+xload1 ph1 vss cparasitic c=105f
+xload2 ph1b vss cparasitic c=40f
+xload3 ph2 vss cparasitic c=125f
+xload4 ph2b vss cparasitic c=75f
+xload5 ph1d vss cparasitic c=70f
+xload6 ph1db vss cparasitic c=80f
+xload7 ph2d vss cparasitic c=47f
+xload8 ph2db vss cparasitic c=37f
+xload9 phc vss cparasitic c=10f
 xdac1 d vss cparasitic c=20f
 xdac2 db vss cparasitic c=20f
 
@@ -55,6 +60,7 @@ let period = 1/1.024meg
 let worst = 0
 let valid = 0
 let ysmall = 1
+let window = 1
 let errors = 0
 
 * CYCLES 2 TO 5
@@ -68,6 +74,7 @@ while cycle < 6
   let next = fall + 0.75*period
   meas tran tclock when v(clk)=$&half fall=1 td=$&before
   meas tran tphc when v(phc)=$&half rise=1 td=$&before
+  meas tran tclose when v(phc)=$&half fall=1 td=$&tphc
   meas tran ypos find v(yp) at=$&tphc
   meas tran yneg find v(yn) at=$&tphc
   let ydiff = ypos - yneg
@@ -112,6 +119,9 @@ while cycle < 6
   if settle - tclock > valid
     let valid = settle - tclock
   end
+  if tclose - tphc < window
+    let window = tclose - tphc
+  end
   if ymag < ysmall
     let ysmall = ymag
   end
@@ -125,12 +135,14 @@ meas tran current avg i(vcomparator) from=$&before to=$&stop
 let decision_ns = 1e9*worst
 let d_valid_ns = 1e9*valid
 let y_in_mv = 1e3*ysmall
+let phc_ns = 1e9*window
 let comparator_uw = -1e6*supply*current
 echo "bit_errors = $&errors"
 if errors = 0
   echo "decision_ns = $&decision_ns"
   echo "d_valid_ns = $&d_valid_ns"
   echo "y_in_mv = $&y_in_mv"
+  echo "phc_ns = $&phc_ns"
 end
 echo "comparator_uw = $&comparator_uw"
 .endc

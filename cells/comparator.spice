@@ -17,6 +17,14 @@ xlatnn outp outm p2 vss sg13_lv_nmos w=1u l=0.13u
 xlatpp outm outp vdd vdd sg13_lv_pmos w=1u l=0.13u
 xlatpn outp outm vdd vdd sg13_lv_pmos w=1u l=0.13u
 
+* KICKBACK BALANCE
+* As the evaluation starts, the tail and the pair's drains pull both summer nodes down by about
+* 60 mV while the summer's input switches are still closed. Their on-resistance depends on the
+* input level, so a large u turned part of that step into a differential error near 2 mV at
+* ss_cold. phcd lifts both nodes back through these capacitors.
+xkickp yp phcd cap_cmim w=2u l=2u ; 6.3 fF, the pair's 7 fC per side at ss_cold over a 1.08 V phcd step
+xkickn yn phcd cap_cmim w=2u l=2u
+
 * RESET
 xrstop outm phcd vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xrston outp phcd vdd vdd sg13_lv_pmos w=0.5u l=0.13u

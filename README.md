@@ -72,10 +72,13 @@ integration with reltol 1e-4, 0.1 fF and 1 TOhm from every node to ground, and a
 | SNDR at -3 dBFS (model) | 86 dB | not built | | | |
 | model against transistors on the x1 peak | 10 % | not built | | | |
 
-The open rows are on signoff/pending, which CI prints with its reasons: the one wrong decision
-at ss_cold, the Python model and its rows, the output-stack headroom of the OTAs at low supply
-and hot, the crossing runs still to be repeated with the drawn int1, and the CPU time of a
-whole-modulator run. Inside that CI run a 256-cycle whole-modulator run took about 18
+The wrong decision at ss_cold came from the comparator's kickback into the summer. With the
+kickback-balance capacitors now in the comparator, the sine bench run alone gives no wrong
+decision at any of the three corners.
+
+The open rows are on signoff/pending, which CI prints with its reasons: the Python model and
+its rows, the output-stack headroom of the OTAs at low supply and hot, the crossing runs still
+to be repeated with the drawn int1, and the CPU time of a whole-modulator run. Inside that CI run a 256-cycle whole-modulator run took about 18
 CPU-minutes beside seven other runs, against a budget of 10, and `make convert` on a fresh clone took 17.1 CPU-minutes with one other
 simulation on the machine.
 The sign-off took 1309 s of wall time on 8 cores (the whole `.ci/run` 22 minutes), with at most

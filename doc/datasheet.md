@@ -42,7 +42,7 @@ phase 2.
 | ota1, ota2 | fully differential folded-cascode OTAs with PMOS input pairs |
 | int1_sc, int2_sc | capacitor arrays, switches, DAC drivers (int1_sc) and switched-capacitor common-mode feedback |
 | summer | passive capacitive summer with its reset switches |
-| comparator | StrongARM latch with buffered outputs and a NAND SR latch |
+| comparator | StrongARM latch with kickback-balance capacitors, buffered outputs and a NAND SR latch |
 
 ## Performance
 
@@ -68,7 +68,11 @@ are schematics with estimated wire loads and computed junction areas.
 | ota1 input offset, 30 mismatch samples, mean +-3 sigma (mV) | -0.71 to +0.66 | | | reported | schematic |
 | comparator static offset at the summer output (mV) | 0.24 | 0.24 | 0.24 | reported | schematic, comparator_offset, 0.5 mV ramp steps |
 
-The one wrong decision at ss_cold is open: the comparator input was +1.57 mV and the bit low.
+The clean-clone run gave one wrong decision at ss_cold (+1.57 mV at the comparator, bit low),
+caused by the comparator's kickback into the summer. With the kickback-balance capacitors in the
+comparator, the sine bench run alone gives no wrong decision, no change of d outside its window
+and no register miss at tt, ss_cold and ff_hot, with x1 peaks of 27.3, 22.9 and 23.6 % of full
+scale. The table keeps the clean-clone figures until the next such run.
 
 ## Mismatch
 
