@@ -200,5 +200,5 @@ Each entry gives what failed, the cause and the fix.
 - What: the ss_cold sine run gave one low bit with y = +58 mV (+1.57 mV at the comparator) in cycle 94 of the window, and none at tt or ff_hot. A scratch deck of clkgen, summer, comparator and register with that cycle's input levels repeated it in 45 s. With the clock generator bench's switch loads, less the summer's own, phc is 5.96 ns wide at ss_cold, and the wrong decision split 3.6 ns after phc rose, so the window was not the limit.
 - Cause: kickback into the summer. As the tail turns on, the input pair pulls both summer nodes down by 59 mV at ss_cold and 67 mV at tt. ph1d falls only 3.9 ns after phc rises, so the input switches are still on and refill the bottom plates through an on-resistance that depends on the input level. With a large u (+177 mV) and an opposing x1, that turned the common-mode step into about 2 mV of differential error against the input, and +1.5 mV at the summer stood near -0.6 mV while the latch decided. The same difference carried by x2 alone was decided correctly at 0.5 mV. The previous bit only tipped decisions that were already balanced.
 - Before the fix, after a decision of the other sign and with u at 177 mV against the sign of x1, 1.5 mV was decided wrong at ss_cold and 2 mV correctly in 3.54 ns (phc rising to d), 0.5 mV wrong at tt and 1 mV correctly in 1.33 ns, and 0.25 mV wrong at ff_hot.
-- Fix, first attempt, kept: a 2 um x 2 um MIM capacitor (6.3 fF) from phcd to each summer node, which lifts both nodes by the charge that the pair takes. 2.5 ns into the evaluation the common-mode step is now +1.0, -1.5 and -3.8 mV at ss_cold, tt and ff_hot, against -49, -9 and -12 mV before. Every decision down to 0.25 mV, the smallest level tried, comes out right at the three corners with u at 177 or 400 mV, and 1 mV is decided in 2.16 ns at ss_cold and 1.29 ns at tt. The static offset stays at 0.24 mV. The sine runs at ss_cold, tt and ff_hot give no wrong bit, no change of d outside its window and no register miss.
+- Fix, first attempt, kept: a 2 um x 2 um MIM capacitor (6.3 fF) from phcd to each summer node, which lifts both nodes by the charge that the pair takes. 2.5 ns into the evaluation the common-mode step is now +1.0, -1.5 and -3.8 mV at ss_cold, tt and ff_hot, against -49, -9 and -12 mV before. Every decision comes out right down to the smallest levels tried: 0.08 mV at ss_cold and 0.05 mV at tt with u at 177 mV, and 0.25 mV at ff_hot and with u at 400 mV. 1 mV is decided in 2.16 ns at ss_cold and 1.29 ns at tt, and 0.08 mV in 2.71 ns at ss_cold. The static offset stays at 0.24 mV. The sine runs at ss_cold, tt and ff_hot give no wrong bit, no change of d outside its window and no register miss. The ss_cold run at +0.5 of full scale gives a mean error of 0.036 % with no change of d outside its window and no register miss.
 - The comparator_decision bench now loads the phases with the same estimates instead of 0.3 to 1 pF, prints the narrowest phc window, and makes its 1 mV from a 400 mV u with an opposing x1. On it the old comparator decides all four measured cycles wrong at ss_cold (bit_errors 8, counting d and q), and the new one decides in 2.06 ns within a 5.97 ns window.
