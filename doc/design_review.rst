@@ -173,7 +173,10 @@ findings were worked through the same way.
        by the NMOS cascode), below the transistors' sampled x1 peak of 25.9 %, so the model's
        SNDR at ss_cold falls to 44.6 dB although the transistor loop converts there.
      - High
-     - The output stacks need less Vdsat. Open on signoff/pending with the OTA headroom.
+     - The output stacks run at a quarter of their former current density, and the cascode
+       gates are set from replicas. ota1 now keeps 50 mV up to 0.366 V differential (61 % of
+       full scale) at ss_cold, and every device keeps 50 mV at the settled swing over all 45
+       combinations of process, supply and temperature.
      - ``model`` at ss_cold (sndr); ``modulator_sine`` (model_error_pct);
        ``make headroom``
    * - 16

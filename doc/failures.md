@@ -227,3 +227,13 @@ Each entry gives what failed, the cause and the fix.
 - Before the fix, after a decision of the other sign and with u at 177 mV against the sign of x1, 1.5 mV was decided wrong at ss_cold and 2 mV correctly in 3.54 ns (phc rising to d), 0.5 mV wrong at tt and 1 mV correctly in 1.33 ns, and 0.25 mV wrong at ff_hot.
 - Fix, first attempt, kept: a 2 um x 2 um MIM capacitor (6.3 fF) from phcd to each summer node, which lifts both nodes by the charge that the pair takes. 2.5 ns into the evaluation the common-mode step is now +1.0, -1.5 and -3.8 mV at ss_cold, tt and ff_hot, against -49, -9 and -12 mV before. Every decision comes out right down to the smallest levels tried: 0.08 mV at ss_cold and 0.05 mV at tt with u at 177 mV, and 0.25 mV at ff_hot and with u at 400 mV. 1 mV is decided in 2.16 ns at ss_cold and 1.29 ns at tt, and 0.08 mV in 2.71 ns at ss_cold. The static offset stays at 0.24 mV. The sine runs at ss_cold, tt and ff_hot give no wrong bit, no change of d outside its window and no register miss. The ss_cold run at +0.5 of full scale gives a mean error of 0.036 % with no change of d outside its window and no register miss.
 - The comparator_decision bench now loads the phases with the same estimates instead of 0.3 to 1 pF, prints the narrowest phc window, and makes its 1 mV from a 400 mV u with an opposing x1. On it the old comparator decides all four measured cycles wrong at ss_cold (bit_errors 8, counting d and q), and the new one decides in 2.06 ns within a 5.97 ns window.
+
+## Model bench lost its device models at ff_hot
+- What: the ota_dc deck of the model bench stopped at ff_hot with "Unknown model type pspnqs103va", while the same deck ran at tt and ss_cold.
+- Cause: the block decks run side by side in one folder, and each run rewrote the shared .spiceinit. One ngspice read it half written and missed the line that loads the PSP NQS model.
+- Fix: each run writes its .spiceinit under a name of its own and renames it into place, so a reader sees the whole file or the previous one.
+
+## Model swing limited by the output stacks at ss_cold
+- What: before the OTA output stacks were resized, the model bench found ota1 at 50 mV of margin over Vdsat at 0.093 V differential (15.5 % of full scale) at ss_cold, set by the NMOS cascode. The model clipped x1 there, below the transistors' sampled peak of 25.9 %, and gave 44.6 dB of SNDR.
+- Cause: the same lack of output-stack headroom that `make headroom` found at low supply.
+- Fix: the resized output stacks (see above). ota1 now keeps 50 mV up to 0.366 V differential at ss_cold, and the model gives 93.7 dB there.
