@@ -228,8 +228,10 @@ def main():
         "temperature and passives that the specification's ranges allow and that the locked corners "
         "do not cover. The crossing corners live only in a configuration generated under build/, which "
         "includes signoff/modulator.toml and adds them, so CI never runs them. Every figure comes from "
-        "the schematic netlists (estimated wire loads) through `signoff sim` with the project's solver "
-        "options, no mismatch samples, and the supply and temperature of the crossing.",
+        "`signoff sim` with integrator 1 as its extracted layout and the other blocks as schematics "
+        "(estimated wire loads), with the project's solver options, no mismatch samples, and the "
+        "supply and temperature of the crossing. The model rows are the Python model with the block "
+        "parameters that its bench measures at the crossing.",
         "",
         "Rows of the specification are taken from the locked limits. Benches without a row are held "
         "to the targets that the architecture states for them, and figures without a bound are listed "
