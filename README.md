@@ -27,7 +27,7 @@ rppd devices, sized from gm/ID and gate-delay tables that sizing/ writes with ng
 The input reaches the comparator directly through the summer's C0, so the integrators carry
 only shaped quantization noise and no copy of the signal. The settled first-integrator output,
 sampled once per clock before ph1 falls, stays near a quarter of full scale for a -3 dBFS sine.
-The transistor modulator gives 25.6 % at tt, 25.9 % at ss_cold and 23.6 % at ff_hot (limit 35 %),
+The transistor modulator gives SW_TT % at tt, SW_SS % at ss_cold and SW_FF % at ff_hot (limit 35 %),
 where an ideal run of the loop equations gives 28 %.
 
 ![First-integrator output for a -3 dBFS sine](doc/plots/sine_swing.png)
@@ -40,49 +40,41 @@ sides form one common-centroid array of 0.5 pF units inside a ring of dummies, a
 pair, sinks and sources are interleaved with dummies. The cell passes the kit's DRC and LVS,
 and every bench that uses integrator 1 simulates its capacitance-only extraction, with the MOS
 fingers merged back into multi-finger devices (scripts/merge_fingers.py). The extraction adds
-4.3 pF of wiring, about 0.45 pF on each virtual ground and 0.56 pF on each output.
+4.6 pF of wiring, about 0.45 pF on each virtual ground and 0.6 pF on each output.
 
 ![Integrator 1 layout](doc/plots/int1_layout.png)
 
 ## Results
 
-The figures below come from the `signoff run` of a clean-clone `.ci/run` on 2026-12-23 with
-the committed benches. Integrator 1 is its extracted layout in every figure marked "ext"; the
-other blocks are schematics with estimated wire loads. Every bench uses gear
-integration with reltol 1e-4, 0.1 fF and 1 TOhm from every node to ground, and a 10 ns step cap (7 ns for start-up).
+The figures below come from the `signoff run` of a clean-clone `.ci/run` on 2026-12-23
+(RUN_LABEL). Integrator 1 is its extracted layout in every figure marked "ext". The other blocks
+are schematics with estimated wire loads, and "model" rows are the Python model with block
+parameters measured at the same corner. Every bench uses gear integration with reltol 1e-4,
+0.1 fF and 1 TOhm from every node to ground, and STEP_CAPS.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| sinc2 mean error at -0.5 / +0.1 / +0.5 (tt) | 1 % | 0.012 / 0.031 / 0.024 % | | | ext |
-| sinc2 mean error at +0.5 (every corner) | 1 % | 0.024 % | 0.012 % | 0.036 % | ext |
-| sampled x1 peak, -3 dBFS 4 kHz sine | 35 % | 25.6 % | 25.9 % | 23.6 % | ext |
-| x2 step against k2 x1, worst cycle | 2 % | 0.016 % | 0.020 % | 0.014 % | ext |
-| decisions against sign(u + 12 x1 + 24 x2) | 0 wrong | 0 | 1 (unmet) | 0 | ext |
-| d changes outside the comparator window, register misses | 0 | 0, 0 | 0, 0 | 0, 0 | ext |
-| supply-pin power (tt, +0.1) | 300 uW | 201.7 uW | | | ext |
-| integrator 1 settling to 0.1 % | 200 ns | 71.3 ns | 99.9 ns | 56.7 ns | ext |
-| integrator 1 phase margin, differential | 60 deg | 73.2 | 73.9 | 71.7 | ext |
-| integrator 1 phase margin, common mode | 60 deg | 87.8 | 88.1 | 86.5 | ext |
-| integrator 2 phase margin, differential | 60 deg | 82.1 | 88.9 | 79.9 | schematic |
-| integrator 2 phase margin, common mode | 60 deg | 69.2 | 70.6 | 65.7 | schematic |
-| reference start-up | 20 us | 0.41 us | 0.45 us | 4.81 us | ext |
-| output common mode after start-up | 30 mV | 7.2 mV | 7.7 mV | 4.4 mV | ext |
-| in-band input-referred noise (estimate) | 10 uVrms | 7.14 | 6.28 | 8.34 | schematic |
-| ota1 offset, mean +-3 sigma of 30 samples | reported | -0.71 to +0.66 mV | | | schematic |
-| SNDR at -3 dBFS (model) | 86 dB | not built | | | |
-| model against transistors on the x1 peak | 10 % | not built | | | |
+| sinc2 mean error at -0.5 / +0.1 / +0.5 (tt) | 1 % | DC_TT % | | | ext |
+| sinc2 mean error at +0.5 (every corner) | 1 % | DC5_TT % | DC_SS % | DC_FF % | ext |
+| sampled x1 peak, -3 dBFS 4 kHz sine | 35 % | SW_TT % | SW_SS % | SW_FF % | ext |
+| x2 step against k2 x1, worst cycle | 2 % | X2_TT % | X2_SS % | X2_FF % | ext |
+| decisions against sign(u + 12 x1 + 24 x2) | 0 wrong | DEC_TT | DEC_SS | DEC_FF | ext |
+| d changes outside the comparator window, register misses | 0 | BP_TT | BP_SS | BP_FF | ext |
+| supply-pin power (tt, +0.1) | 300 uW | POWER_TT uW | | | ext |
+| integrator 1 settling to 0.1 % | 200 ns | ST_TT ns | ST_SS ns | ST_FF ns | ext |
+| integrator 1 phase margin, differential / common mode | 60 deg | PM1_TT | PM1_SS | PM1_FF | ext |
+| integrator 2 phase margin, differential / common mode | 60 deg | PM2_TT | PM2_SS | PM2_FF | schematic |
+| reference start-up | 20 us | SU_TT us | SU_SS us | SU_FF us | ext |
+| output common mode after start-up | 30 mV | CM_TT mV | CM_SS mV | CM_FF mV | ext |
+| in-band input-referred noise (estimate) | 10 uVrms | N_TT | N_SS | N_FF | schematic |
+| ota1 offset, mean +-3 sigma of 30 samples | reported | OFF_TT mV | | | schematic |
+| SNDR at -3 dBFS | 86 dB | SNDR_TT dB | SNDR_SS dB | SNDR_FF dB | model |
+| SNDR at -3 dBFS, stretch | 95 dB | SNDR_TT dB | SNDR_SS dB | SNDR_FF dB | model (unmet) |
+| model replay against transistors on the x1 peak | 10 % | ME_TT % | ME_SS | ME_FF % | model and ext |
 
-The wrong decision at ss_cold came from the comparator's kickback into the summer. With the
-kickback-balance capacitors now in the comparator, the sine bench run alone gives no wrong
-decision at any of the three corners.
+OPEN_TEXT
 
-The open rows are on signoff/pending, which CI prints with its reasons: the Python model and
-its rows, the output-stack headroom of the OTAs at low supply and hot, the crossing runs still
-to be repeated with the drawn int1, and the CPU time of a whole-modulator run. Inside that CI run a 256-cycle whole-modulator run took about 18
-CPU-minutes beside seven other runs, against a budget of 10, and `make convert` on a fresh clone took 17.1 CPU-minutes with one other
-simulation on the machine.
-The sign-off took 1309 s of wall time on 8 cores (the whole `.ci/run` 22 minutes), with at most
-two other simulations on the machine.
+![Model output spectrum at -3 dBFS](doc/plots/model_spectrum.png)
 
 ## Running it
 
@@ -104,9 +96,13 @@ last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that 
 failed is on the pending list, with its reason.
 
 `make tables` writes the gm/ID and gate-delay tables into build/sizing. `make bench
-BENCH=int1_step CORNER=ss_cold` runs one bench at one corner. Longer records, outside CI:
+BENCH=int1_step CORNER=ss_cold` runs one bench at one corner, and `make model CORNER=ss_cold`
+prints the model's block parameters and SNDR at a corner. Longer records, outside CI:
+`make records` (model SNDR against amplitude, DC sweep and overload, doc/records.md),
 `make crossings` (doc/crossings.md), `make headroom` (OTA headroom over process, supply and
 temperature) and `make mismatch` (30-sample comparator offset and integrator-1 step at tt).
+`make plots RUNS=build/signoff/modulator/spec` redraws the datasheet's transistor plots from a
+sign-off run.
 
 ## Repository
 
@@ -115,8 +111,8 @@ temperature) and `make mismatch` (30-sample comparator offset and integrator-1 s
 | cells | one hand-written SPICE subcircuit for each leaf cell, and the wiring levels int1, int2 and modulator |
 | layout | the gdstk script that draws integrator 1 from the kit's PCells, and its picture |
 | benches | ngspice decks and the Python scripts that measure their figures |
-| moiremodulator | the measurements (sinc2 mean, sampled swing, settling, excursion, loop consistency, bit path, comparator trip point), the netlist tools and the ngspice helpers |
+| moiremodulator | the Python model of the loop, the measurements (sinc2 mean, sampled swing, settling, slew and time constant, swing at a saturation margin, noise fit, excursion, loop consistency, bit path, comparator trip point), the block decks of the model bench, the netlist tools and the ngspice helpers |
 | sizing | the scripts that write the gm/ID and gate-delay tables |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | datasheet, design review table, failure notes and plots |
-| tests | unit tests of the measurements and netlist tools, and the planted faults |
+| doc | datasheet, design review table, failure notes, model records, crossing runs and plots |
+| tests | unit tests of the model, the measurements and the netlist tools, and the planted faults |

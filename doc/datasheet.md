@@ -46,72 +46,96 @@ phase 2.
 
 ## Performance
 
-All figures are from the `signoff run` of a clean-clone CI run of 2026-12-23. Integrator 1 is
-its extracted layout (capacitance only) wherever it takes part, marked "ext"; the other blocks
-are schematics with estimated wire loads and computed junction areas.
+The figures below are from `signoff run signoff/modulator.toml` in a clean-clone CI run of
+2026-12-23 (RUN_LABEL). Integrator 1 is its extracted layout (capacitance only) wherever it
+takes part, marked "ext". The other blocks are schematics with estimated wire loads and
+computed junction areas. Model rows are the Python model with block parameters from runs at
+the same corner inside the model bench.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|
-| sinc2 mean error at -0.5 / +0.1 / +0.5 of full scale (%) | 0.012 / 0.031 / 0.024 | 0.012 at +0.5 | 0.036 at +0.5 | 1 | ext |
-| supply-pin power (uW) | 201.7 | 127.5 | 289.6 | 300 at tt | ext |
-| sampled x1 peak, -3 dBFS 4 kHz sine (% of full scale) | 25.6 | 25.9 | 23.6 | 35 | ext |
-| wrong decisions, changes of d outside its window, register misses | 0, 0, 0 | 1, 0, 0 | 0, 0, 0 | 0 | ext |
-| largest dip of d outside the comparator window (mV) | 33.5 | 28.4 | 31.3 | reported | ext |
-| integrator 1 settling to 0.1 % from ph2d (ns) | 71.3 | 99.9 | 56.7 | 200 | ext |
-| integrator 1 output excursion after ph2d (mV) | 414 | 383 | 396 | reported | ext |
-| integrator 1 phase margin, differential / common mode (deg) | 73.2 / 87.8 | 73.9 / 88.1 | 71.7 / 86.5 | 60 | ext |
-| integrator 2 phase margin, differential / common mode (deg) | 82.1 / 69.2 | 88.9 / 70.6 | 79.9 / 65.7 | 60 | schematic |
-| in-band input-referred noise, estimate (uVrms) | 7.14 | 6.28 | 8.34 | 10 | schematic |
-| of which kT/C / ota1 flicker / ota1 sampled white (uVrms) | 4.01 / 4.42 / 3.92 | 3.37 / 3.99 / 3.48 | 4.87 / 4.98 / 4.59 | | schematic |
-| reference start-up, slower of ramp and release (us) | 0.41 | 0.45 | 4.81 | 20 | ext |
-| output common-mode error after start-up (mV) | 7.2 | 7.7 | 4.4 | 30 | ext |
-| ota1 input offset, 30 mismatch samples, mean +-3 sigma (mV) | -0.71 to +0.66 | | | reported | schematic |
-| comparator static offset at the summer output (mV) | 0.24 | 0.24 | 0.24 | reported | schematic, comparator_offset, 0.5 mV ramp steps |
+| sinc2 mean error at -0.5 / +0.1 / +0.5 of full scale (%) | DC_TT | DC_SS at +0.5 | DC_FF at +0.5 | 1 | ext |
+| supply-pin power at +0.1 (tt) and +0.5 of full scale (uW) | POWER_TT | POWER_SS | POWER_FF | 300 at tt | ext |
+| sampled x1 peak, -3 dBFS 4 kHz sine (% of full scale) | SW_TT | SW_SS | SW_FF | 35 | ext |
+| wrong decisions, changes of d outside its window, register misses (sine) | BITS_TT | BITS_SS | BITS_FF | 0 | ext |
+| largest dip of d outside the comparator window (mV) | DIP_TT | DIP_SS | DIP_FF | reported | ext |
+| integrator 1 settling to 0.1 % from ph2d (ns) | ST_TT | ST_SS | ST_FF | 200 | ext |
+| integrator 1 output excursion after ph2d (mV) | EX_TT | EX_SS | EX_FF | reported | ext |
+| integrator 1 phase margin, differential / common mode (deg) | PM1_TT | PM1_SS | PM1_FF | 60 | ext |
+| integrator 2 phase margin, differential / common mode (deg) | PM2_TT | PM2_SS | PM2_FF | 60 | schematic |
+| in-band input-referred noise, estimate (uVrms) | N_TT | N_SS | N_FF | 10 | schematic |
+| of which kT/C / ota1 flicker / ota1 sampled white (uVrms) | NP_TT | NP_SS | NP_FF | | schematic |
+| reference start-up, slower of ramp and release (us) | SU_TT | SU_SS | SU_FF | 20 | ext |
+| output common-mode error after start-up (mV) | CM_TT | CM_SS | CM_FF | 30 | ext |
+| ota1 input offset, 30 mismatch samples, mean +-3 sigma (mV) | OFF_TT | | | reported | schematic |
+| SNDR at -3 dBFS, 289 Hz (dB) | SNDR_TT | SNDR_SS | SNDR_FF | 86 (95 stretch) | model |
+| SNR / THD at -3 dBFS (dB) | SNRTHD_TT | SNRTHD_SS | SNRTHD_FF | reported | model |
+| dynamic range (dB) | DR_TT | DR_SS | DR_FF | reported | model |
+| model replay against transistors, x1 peak (%) | ME_TT | ME_SS | ME_FF | 10 | model and ext |
 
-The clean-clone run gave one wrong decision at ss_cold (+1.57 mV at the comparator, bit low),
-caused by the comparator's kickback into the summer. With the kickback-balance capacitors in the
-comparator, the sine bench run alone gives no wrong decision, no change of d outside its window
-and no register miss at tt, ss_cold and ff_hot, with x1 peaks of 27.3, 22.9 and 23.6 % of full
-scale. The table keeps the clean-clone figures until the next such run.
+OPEN_TEXT
 
-## After the output-stack resizing
+## Model
 
-The output stacks of ota1 and ota2 were then resized to keep 50 mV over Vdsat at the settled
-swing at every combination of process, supply (1.08 to 1.32 V) and temperature (-40 to 125 C).
-`make headroom` now gives a least margin of 59.7 mV (ota1 PMOS source, ss, 1.08 V, 125 C).
-The benches that judge the OTAs were rerun one at a time, with int1 extracted from the redrawn
-layout where it takes part. The whole-modulator benches (modulator_dc, modulator_sine, startup)
-were not rerun, so power, conversion and start-up above predate the change. The bias draws
-15.6 uA more at tt, which puts about 19 uW on the 201.7 uW above.
+The model (moiremodulator/model.py) steps the loop equations once per clock. Each integrator
+has the leak and gain error of its OTA's DC gain, slewing and linear settling over the window
+from ph2d to the end of phase 2, and a hard clip where the least margin of any OTA device over
+Vdsat falls to 50 mV. Input-referred noise is seeded: kT/C of Cs1 (4kT/Cs1 a sample), ota1's
+white noise folded into the sampled sequence, and ota1's flicker noise shaped as Kf/f. The
+comparator has its measured offset and, as its noise, the summer's reset noise on its top
+node. The capacitor counts and sizes are read from the netlist that the bench simulates, so a
+changed array moves the model. ota2's noise is left out, because it enters after the first
+integrator and is shaped by the loop.
 
-| Figure | tt | ss_cold | ff_hot | Limit | Source |
-|---|---|---|---|---|---|
-| integrator 1 settling to 0.1 % from ph2d (ns) | 74.3 | 106.1 | 57.9 | 200 | ext |
-| integrator 1 phase margin, differential / common mode (deg) | 74.0 / 91.1 | 74.3 / 90.7 | 72.6 / 90.8 | 60 | ext |
-| integrator 2 phase margin, differential / common mode (deg) | 81.8 / 77.6 | 88.5 / 78.2 | 79.7 / 75.5 | 60 | schematic |
-| in-band input-referred noise, estimate (uVrms) | 7.48 | 6.57 | 8.73 | 10 | schematic |
-| ota1 input offset, 30 mismatch samples, mean +-3 sigma (mV) | -0.75 to +0.67 | -0.68 to +0.63 | -0.92 to +0.81 | reported | schematic |
-| least Vds over Vdsat of the OTA output stacks, 45 combinations (mV) | 59.7 | | | 50 | schematic |
+The model bench (`make model CORNER=tt`) measures the parameters at the corner, prints them,
+then runs 2^17 samples of a -3 dBFS tone in bin 37 (289 Hz, so that its second and third
+harmonics fall in the 1 kHz band) with a 7-term Blackman-Harris window, and averages signal and
+noise power over eight seeds. The DC bins and 6 bins either side of each line are left out of
+the noise, so flicker below about 50 Hz is not counted.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+PARAMS_TABLE
+
+modulator_sine replays the transistor run through the model's first integrator, open loop and
+noiseless: the same sampled input and the same bits, from the transistor's x1 at the window
+start. model_error_pct is the difference of the two sampled peaks in % of the transistor's. It
+is not printed when the run's loop or bit-path rows fail, because the replay would then agree
+with a broken loop.
+
+The long records are make targets outside CI: `make records` writes doc/records.md (SNDR
+against amplitude, a DC sweep to 0.95 of full scale with the integrator peaks, and an overload
+of 1.2 of full scale with its recovery) and `make crossings` writes doc/crossings.md, which
+includes the model SNDR at each crossing.
 
 ## Mismatch
 
-`make mismatch` runs fixed-seed mismatch samples at tt. In the recorded run the comparator's
-trip point, referred to its input, had a mean of 2.3 mV and a sigma of 6.9 mV over 29 samples
-(from -9.0 to +14.9 mV); the 30th sample tripped outside the +-16 mV ramp and gave no figure.
-The integrator-1 step on the extracted int1 settled in 68.6 to 73.9 ns over the 27 samples
-that ran before the run was stopped for lack of time.
+`make mismatch` runs fixed-seed mismatch samples at tt. In the recorded run, made before the
+OTA output stacks were resized and the comparator got its kickback-balance capacitors, the
+comparator's trip point, referred to its input, had a mean of 2.3 mV and a sigma of 6.9 mV over
+29 samples (from -9.0 to +14.9 mV); the 30th sample tripped outside the +-16 mV ramp and gave
+no figure. The integrator-1 step on the extracted int1 settled in 68.6 to 73.9 ns over the 27
+samples that ran before the run was stopped for lack of time. Neither has been repeated since.
 
-
-The noise figure is an estimate: ngspice has no periodic noise analysis, so the OTA part is
+The noise figure is an estimate, since ngspice has no periodic noise analysis. The OTA part is
 the .noise of ota1 in its phase-2 network at the virtual grounds, with the part below 1 kHz
 taken directly and the rest folded by 1/OSR, and kT/C is 4kT/(Cs1 OSR) from the netlist's Cs1.
 
 ## Plots
 
-The plots are drawn by scripts/plots.py from the run folders of `signoff run` (modulator_sine and
-startup at tt), and the layout picture by layout/plot.py (`make layout-plot`).
+scripts/plots.py draws the transistor plots from the run folders of a `signoff run`
+(`make plots RUNS=build/signoff/modulator/spec`), scripts/records.py draws the model plots, and
+layout/plot.py draws the layout (`make layout-plot`).
+
+![Model output spectrum at -3 dBFS](plots/model_spectrum.png)
+
+![Model SNDR against amplitude](plots/model_sndr_amplitude.png)
+
+![First integrator, transistors against the model replay](plots/model_replay.png)
 
 ![First-integrator output for a -3 dBFS sine](plots/sine_swing.png)
+
+![Integrator 1 step](plots/int1_step.png)
 
 ![Start-up](plots/startup.png)
 
