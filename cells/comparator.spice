@@ -17,13 +17,25 @@ xlatnn outp outm p2 vss sg13_lv_nmos w=1u l=0.13u
 xlatpp outm outp vdd vdd sg13_lv_pmos w=1u l=0.13u
 xlatpn outp outm vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* KICKBACK BALANCE
-* As the evaluation starts, the tail and the pair's drains pull both summer nodes down by about
-* 60 mV while the summer's input switches are still closed. Their on-resistance depends on the
-* input level, so a large u turned part of that step into a differential error near 2 mV at
-* ss_cold. phcd lifts both nodes back through these capacitors.
-xkickp yp phcd cap_cmim w=2u l=2u ; 6.3 fF, the pair's 7 fC per side at ss_cold over a 1.08 V phcd step
-xkickn yn phcd cap_cmim w=2u l=2u
+* INPUT HOLD
+* Within a decision the summer's bottom plates float behind input switches whose resistance
+* depends on the level, so each summing node looks like about 140 fF rather than 1 pF and part
+* of the pair's kick turns differential. These capacitors halve the kick (25 mV at ss_cold) and
+* leave at most 0.25 mV of it differential in either mix, at a cost of 14 % of the summed signal.
+* Nothing here is driven from phcd. A balance capacitor on phcd lifted both nodes 67 mV about
+* 0.3 ns ahead of the pair's own pull, which reversed decisions where u opposed the sum.
+xholdp1 yp vss cap_cmim w=4.08u l=4.08u ; six units of the summer's 25 fF, so the signal cost stays the same fraction at every corner
+xholdp2 yp vss cap_cmim w=4.08u l=4.08u
+xholdp3 yp vss cap_cmim w=4.08u l=4.08u
+xholdp4 yp vss cap_cmim w=4.08u l=4.08u
+xholdp5 yp vss cap_cmim w=4.08u l=4.08u
+xholdp6 yp vss cap_cmim w=4.08u l=4.08u
+xholdn1 yn vss cap_cmim w=4.08u l=4.08u
+xholdn2 yn vss cap_cmim w=4.08u l=4.08u
+xholdn3 yn vss cap_cmim w=4.08u l=4.08u
+xholdn4 yn vss cap_cmim w=4.08u l=4.08u
+xholdn5 yn vss cap_cmim w=4.08u l=4.08u
+xholdn6 yn vss cap_cmim w=4.08u l=4.08u
 
 * RESET
 xrstop outm phcd vdd vdd sg13_lv_pmos w=0.5u l=0.13u

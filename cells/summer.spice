@@ -28,7 +28,7 @@ xr2pn b2p ph2d vcm vss sg13_lv_nmos w=2u l=0.13u
 xr2pp b2p ph2db vcm vdd sg13_lv_pmos w=2u l=0.13u
 xr2nn b2n ph2d vcm vss sg13_lv_nmos w=2u l=0.13u
 xr2np b2n ph2db vcm vdd sg13_lv_pmos w=2u l=0.13u
-xrypn yp ph2d vcm vss sg13_lv_nmos w=3u l=0.13u ; tau 45 ns on the 0.93 pF top node at ss_cold, so no trace of the last y is left
+xrypn yp ph2d vcm vss sg13_lv_nmos w=3u l=0.13u ; tau 52 ns at ss_cold on the 0.93 pF top node and the comparator's 150 fF, so no trace of the last y is left
 xrypp yp ph2db vcm vdd sg13_lv_pmos w=3u l=0.13u
 xrynn yn ph2d vcm vss sg13_lv_nmos w=3u l=0.13u
 xrynp yn ph2db vcm vdd sg13_lv_pmos w=3u l=0.13u

@@ -237,3 +237,16 @@ Each entry gives what failed, the cause and the fix.
 - What: before the OTA output stacks were resized, the model bench found ota1 at 50 mV of margin over Vdsat at 0.093 V differential (15.5 % of full scale) at ss_cold, set by the NMOS cascode. The model clipped x1 there, below the transistors' sampled peak of 25.9 %, and gave 44.6 dB of SNDR.
 - Cause: the same lack of output-stack headroom that `make headroom` found at low supply.
 - Fix: the resized output stacks (see above). ota1 now keeps 50 mV up to 0.366 V differential at ss_cold, and the model gives 93.7 dB there.
+
+## Small decisions reversed by kickback at ss_cold, second attempt
+- What: after the OTA output stacks and the bias were changed, the ss_cold sine run gave one low bit again, in window cycle 171 with u = -422 mV, x1 = +32.3 mV, x2 = +4.4 mV and y = +72 mV (+1.87 mV at the comparator). tt and ff_hot gave no wrong bit. In the sine run a dip as ph1 fell had already brought the comparator input down to between 0.6 and 1.0 mV when phc rose.
+- Cause: the balance capacitors of the first attempt. phcd rises in about 0.4 ns, and through them it lifted both summing nodes by 67 mV about 0.3 ns before the pair's own pull brought them back. Within a decision the summer's bottom plates float behind input switches whose resistance depends on the level, so each summing node behaves as about 140 fF rather than 1 pF, and the side with the stronger u switch follows differently. A kick of either sign therefore turns partly differential, and its sign follows the sign of u. The first attempt was checked only with u of the same sign as y, where the upward step helps. With the sine run's mix and no ph1 dip, a short deck of clkgen, summer, comparator and register at ss_cold kept only 0.07 mV of the 1.89 mV one ns into the evaluation, and it decided all six cycles wrong at 0.80 mV (y = 30 mV), whatever the previous bit.
+- Tried and dropped: without the balance capacitors the kick was -51 mV, which helps this mix and fails the old one. A u switch of 1u NMOS and 3u PMOS, for a resistance nearer symmetric about vcm, reversed the sign of the error instead of removing it, so the level-dependent junction capacitance matters as much as the resistance.
+- Fix, second attempt, kept: no capacitor is driven from phcd, and 150 fF from each summing node to vss, six units of the summer's 25 fF, holds the fast load. The kick at ss_cold is now -25 mV and +2 mV at most, and one ns into the evaluation the input has moved by +0.01 mV with the sine run's mix and -0.25 mV with the old one (0.86 mV at the start). The capacitors cost 14 % of the summed signal.
+- comparator_decision now runs both mixes side by side, each in a copy of the circuit of its own, at y = 38.9 mV. The second copy takes the sine run's mix, with its sign changing every second cycle, so that each sign follows a bit of each sign. The comparator of the first attempt decides every cycle of the second copy wrong at ss_cold (bit_errors 12). The new one gives no error, with these figures.
+
+| corner | bit_errors | decision_ns | d_valid_ns | y_in_mv | phc_ns | comparator_uw |
+|---|---|---|---|---|---|---|
+| ss_cold | 0 | 2.68 | 4.00 | 0.862 | 5.96 | 0.163 |
+| tt | 0 | 1.26 | 2.04 | 0.885 | 4.84 | 0.220 |
+| ff_hot | 0 | 1.07 | 1.60 | 0.883 | 4.43 | 0.657 |
