@@ -250,3 +250,8 @@ Each entry gives what failed, the cause and the fix.
 | ss_cold | 0 | 2.68 | 4.00 | 0.862 | 5.96 | 0.163 |
 | tt | 0 | 1.26 | 2.04 | 0.885 | 4.84 | 0.220 |
 | ff_hot | 0 | 1.07 | 1.60 | 0.883 | 4.43 | 0.657 |
+
+## DC run stalled again after the OTA resizing
+- What: in the clean-clone CI run after the OTA output stacks and the bias changed, the tt run at -0.5 of full scale stopped with "timestep too small, trouble with node refp" 227.35 us in. Every other whole-modulator run completed.
+- Cause: the same solver stall as before, at another switching event of the changed circuit.
+- Fix: the DC bench uses a 7 ns step cap, as start-up does. The same run completed with 7 ns (1055 s) and with 8 ns (1036 s) beside other simulations, with the same mean error of 0.024 %.
