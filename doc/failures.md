@@ -247,6 +247,8 @@ Each entry gives what failed, the cause and the fix.
 
 | corner | bit_errors | decision_ns | d_valid_ns | y_in_mv | phc_ns | comparator_uw |
 |---|---|---|---|---|---|---|
-| ss_cold | 0 | 2.68 | 4.00 | 0.862 | 5.96 | 0.163 |
-| tt | 0 | 1.26 | 2.04 | 0.885 | 4.84 | 0.220 |
-| ff_hot | 0 | 1.07 | 1.60 | 0.883 | 4.43 | 0.657 |
+| ss_cold | 0 | 2.67 | 3.99 | 0.860 | 5.97 | 0.163 |
+| tt | 0 | 1.26 | 2.04 | 0.882 | 4.84 | 0.220 |
+| ff_hot | 0 | 1.07 | 1.60 | 0.881 | 4.43 | 0.657 |
+
+- The sine runs at ss_cold and tt complete and give no wrong bit, no change of d outside its window and no register miss. The ff_hot sine run and the other whole-modulator benches were not run. A first ss_cold run, with the same capacitance drawn as one 10 um square per side, stopped with "timestep too small" at refp 256.1 us in, at a rising clock edge, past the cycle that had failed.
