@@ -7,9 +7,10 @@ modulator DC conversion
 vinp inp_source 0 pwl(0 0 {tramp} {vdd/2 + 0.3*dcin})
 vinn inn_source 0 pwl(0 0 {tramp} {vdd/2 - 0.3*dcin})
 
-* The script keeps the last 256 cycles. The step cap is 7 ns, as in start-up, because the tt
-* run at -0.5 of full scale stalled at 227 us with 10 ns once the OTA output stacks changed.
-.tran 1n {tstop} 0 7n
+* The script keeps the last 256 cycles. The step cap is 8 ns, because the tt run at -0.5 of full
+* scale stalled with 10 ns once the OTA output stacks changed, and with 7 ns once the comparator
+* got its hold capacitors.
+.tran 1n {tstop} 0 8n
 
 .control
 set num_threads=1

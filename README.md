@@ -74,6 +74,8 @@ parameters measured at the same corner. Every bench uses gear integration with r
 
 OPEN_TEXT
 
+WALL_TEXT
+
 ![Model output spectrum at -3 dBFS](doc/plots/model_spectrum.png)
 
 ## Running it

@@ -256,4 +256,6 @@ Each entry gives what failed, the cause and the fix.
 ## DC run stalled again after the OTA resizing
 - What: in the clean-clone CI run after the OTA output stacks and the bias changed, the tt run at -0.5 of full scale stopped with "timestep too small, trouble with node refp" 227.35 us in. Every other whole-modulator run completed.
 - Cause: the same solver stall as before, at another switching event of the changed circuit.
-- Fix: the DC bench uses a 7 ns step cap, as start-up does. The same run completed with 7 ns (1055 s) and with 8 ns (1036 s) beside other simulations, with the same mean error of 0.024 %.
+- Fix, first: a 7 ns step cap, as start-up has. The same run completed with 7 ns (1055 s) and with 8 ns (1036 s) beside other simulations, with the same mean error of 0.024 %.
+- Second stall: once the comparator had its hold capacitors, the next clean-clone CI run stopped the same tt run at -0.5 with 7 ns, 36.9 us in, again at refp.
+- Fix, second: an 8 ns step cap. All five DC runs (tt at -0.5, +0.1 and +0.5, ss_cold and ff_hot at +0.5) completed with 8 ns and with 6 ns, ten runs side by side, with the same means to 0.001 %. 8 ns was kept because it costs fewer time points.
