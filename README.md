@@ -27,7 +27,7 @@ rppd devices, sized from gm/ID and gate-delay tables that sizing/ writes with ng
 The input reaches the comparator directly through the summer's C0, so the integrators carry
 only shaped quantization noise and no copy of the signal. The settled first-integrator output,
 sampled once per clock before ph1 falls, stays near a quarter of full scale for a -3 dBFS sine.
-The transistor modulator gives SW_TT % at tt, SW_SS % at ss_cold and SW_FF % at ff_hot (limit 35 %),
+The transistor modulator gives 25.6 % at tt, 25.7 % at ss_cold and 25.5 % at ff_hot (limit 35 %),
 where an ideal run of the loop equations gives 28 %.
 
 ![First-integrator output for a -3 dBFS sine](doc/plots/sine_swing.png)
@@ -47,34 +47,41 @@ fingers merged back into multi-finger devices (scripts/merge_fingers.py). The ex
 ## Results
 
 The figures below come from the `signoff run` of a clean-clone `.ci/run` on 2026-12-23
-(RUN_LABEL). Integrator 1 is its extracted layout in every figure marked "ext". The other blocks
+(commit ff0d93e, run folders under build/signoff/modulator/spec). Integrator 1 is its extracted layout in every figure marked "ext". The other blocks
 are schematics with estimated wire loads, and "model" rows are the Python model with block
 parameters measured at the same corner. Every bench uses gear integration with reltol 1e-4,
-0.1 fF and 1 TOhm from every node to ground, and STEP_CAPS.
+0.1 fF and 1 TOhm from every node to ground, and a step cap of 8 ns on the DC runs, 10 ns on the sine runs and 7 ns on start-up.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| sinc2 mean error at -0.5 / +0.1 / +0.5 (tt) | 1 % | DC_TT % | | | ext |
-| sinc2 mean error at +0.5 (every corner) | 1 % | DC5_TT % | DC_SS % | DC_FF % | ext |
-| sampled x1 peak, -3 dBFS 4 kHz sine | 35 % | SW_TT % | SW_SS % | SW_FF % | ext |
-| x2 step against k2 x1, worst cycle | 2 % | X2_TT % | X2_SS % | X2_FF % | ext |
-| decisions against sign(u + 12 x1 + 24 x2) | 0 wrong | DEC_TT | DEC_SS | DEC_FF | ext |
-| d changes outside the comparator window, register misses | 0 | BP_TT | BP_SS | BP_FF | ext |
-| supply-pin power (tt, +0.1) | 300 uW | POWER_TT uW | | | ext |
-| integrator 1 settling to 0.1 % | 200 ns | ST_TT ns | ST_SS ns | ST_FF ns | ext |
-| integrator 1 phase margin, differential / common mode | 60 deg | PM1_TT | PM1_SS | PM1_FF | ext |
-| integrator 2 phase margin, differential / common mode | 60 deg | PM2_TT | PM2_SS | PM2_FF | schematic |
-| reference start-up | 20 us | SU_TT us | SU_SS us | SU_FF us | ext |
-| output common mode after start-up | 30 mV | CM_TT mV | CM_SS mV | CM_FF mV | ext |
-| in-band input-referred noise (estimate) | 10 uVrms | N_TT | N_SS | N_FF | schematic |
-| ota1 offset, mean +-3 sigma of 30 samples | reported | OFF_TT mV | | | schematic |
-| SNDR at -3 dBFS | 86 dB | SNDR_TT dB | SNDR_SS dB | SNDR_FF dB | model |
-| SNDR at -3 dBFS, stretch | 95 dB | SNDR_TT dB | SNDR_SS dB | SNDR_FF dB | model (unmet) |
-| model replay against transistors on the x1 peak | 10 % | ME_TT % | ME_SS | ME_FF % | model and ext |
+| sinc2 mean error at -0.5 / +0.1 / +0.5 (tt) | 1 % | 0.024 / 0.031 / 0.012 % | | | ext |
+| sinc2 mean error at +0.5 (every corner) | 1 % | 0.012 % | 0.036 % | 0.048 % | ext |
+| sampled x1 peak, -3 dBFS 4 kHz sine | 35 % | 25.6 % | 25.7 % | 25.5 % | ext |
+| x2 step against k2 x1, worst cycle | 2 % | 0.023 % | 0.025 % | 0.024 % | ext |
+| decisions against sign(u + 12 x1 + 24 x2) | 0 wrong | 0 | 0 | 0 | ext |
+| d changes outside the comparator window, register misses | 0 | 0, 0 | 0, 0 | 0, 0 | ext |
+| supply-pin power (tt, +0.1) | 300 uW | 222.1 uW | | | ext |
+| integrator 1 settling to 0.1 % | 200 ns | 74.3 ns | 106.1 ns | 57.9 ns | ext |
+| integrator 1 phase margin, differential / common mode | 60 deg | 74.1 / 91.1 | 74.4 / 90.7 | 72.6 / 90.8 | ext |
+| integrator 2 phase margin, differential / common mode | 60 deg | 81.8 / 77.6 | 88.5 / 78.2 | 79.7 / 75.5 | schematic |
+| reference start-up | 20 us | 0.23 us | 0.26 us | 0.76 us | ext |
+| output common mode after start-up | 30 mV | 14.8 mV | 14.3 mV | 6.1 mV | ext |
+| in-band input-referred noise (estimate) | 10 uVrms | 7.48 | 6.57 | 8.73 | schematic |
+| ota1 offset, mean +-3 sigma of 30 samples | reported | -0.75 to +0.67 mV | | | schematic |
+| SNDR at -3 dBFS | 86 dB | 92.5 dB | 93.7 dB | 91.2 dB | model |
+| SNDR at -3 dBFS, stretch | 95 dB | 92.5 dB | 93.7 dB | 91.2 dB | model (unmet) |
+| model replay against transistors on the x1 peak | 10 % | 2.60 % | 2.48 % | 3.21 % | model and ext |
 
-OPEN_TEXT
+Every row of the specification is met at every corner it names, on the figures above. The
+stretch SNDR of 95 dB is not: the model gives 91.2 to 93.7 dB, because ota1's flicker and
+sampled white noise add about 6 uV to the 3.4 to 4.9 uV of kT/C, and 95 dB needs about 5.3 uV
+in all. The model replay drifts from the transistors by up to 1.5 % of full scale over the 256
+cycles, a steady step of about 0.006 % a cycle that an input-referred offset near 0.2 mV (OTA
+offset and charge injection, which the model leaves out) would explain; the peaks still agree
+within 3.2 %. The CPU time of a whole-modulator run stays above its 10-minute budget, at 18 to
+20 CPU-minutes inside the CI run beside seven other runs, and is on signoff/pending.
 
-WALL_TEXT
+The sign-off of both configurations took 1672 s of wall time on 8 cores with no other simulation on the machine (the whole `.ci/run` 28.3 minutes), and signoff/modulator.toml ended with SIGNOFF PASS. signoff/integrator1.toml ends with SIGNOFF OPEN on its one 'tool:' row.
 
 ![Model output spectrum at -3 dBFS](doc/plots/model_spectrum.png)
 

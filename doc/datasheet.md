@@ -47,33 +47,40 @@ phase 2.
 ## Performance
 
 The figures below are from `signoff run signoff/modulator.toml` in a clean-clone CI run of
-2026-12-23 (RUN_LABEL). Integrator 1 is its extracted layout (capacitance only) wherever it
+2026-12-23 (commit ff0d93e, run folders under build/signoff/modulator/spec). Integrator 1 is its extracted layout (capacitance only) wherever it
 takes part, marked "ext". The other blocks are schematics with estimated wire loads and
 computed junction areas. Model rows are the Python model with block parameters from runs at
 the same corner inside the model bench.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|
-| sinc2 mean error at -0.5 / +0.1 / +0.5 of full scale (%) | DC_TT | DC_SS at +0.5 | DC_FF at +0.5 | 1 | ext |
-| supply-pin power at +0.1 (tt) and +0.5 of full scale (uW) | POWER_TT | POWER_SS | POWER_FF | 300 at tt | ext |
-| sampled x1 peak, -3 dBFS 4 kHz sine (% of full scale) | SW_TT | SW_SS | SW_FF | 35 | ext |
-| wrong decisions, changes of d outside its window, register misses (sine) | BITS_TT | BITS_SS | BITS_FF | 0 | ext |
-| largest dip of d outside the comparator window (mV) | DIP_TT | DIP_SS | DIP_FF | reported | ext |
-| integrator 1 settling to 0.1 % from ph2d (ns) | ST_TT | ST_SS | ST_FF | 200 | ext |
-| integrator 1 output excursion after ph2d (mV) | EX_TT | EX_SS | EX_FF | reported | ext |
-| integrator 1 phase margin, differential / common mode (deg) | PM1_TT | PM1_SS | PM1_FF | 60 | ext |
-| integrator 2 phase margin, differential / common mode (deg) | PM2_TT | PM2_SS | PM2_FF | 60 | schematic |
-| in-band input-referred noise, estimate (uVrms) | N_TT | N_SS | N_FF | 10 | schematic |
-| of which kT/C / ota1 flicker / ota1 sampled white (uVrms) | NP_TT | NP_SS | NP_FF | | schematic |
-| reference start-up, slower of ramp and release (us) | SU_TT | SU_SS | SU_FF | 20 | ext |
-| output common-mode error after start-up (mV) | CM_TT | CM_SS | CM_FF | 30 | ext |
-| ota1 input offset, 30 mismatch samples, mean +-3 sigma (mV) | OFF_TT | | | reported | schematic |
-| SNDR at -3 dBFS, 289 Hz (dB) | SNDR_TT | SNDR_SS | SNDR_FF | 86 (95 stretch) | model |
-| SNR / THD at -3 dBFS (dB) | SNRTHD_TT | SNRTHD_SS | SNRTHD_FF | reported | model |
-| dynamic range (dB) | DR_TT | DR_SS | DR_FF | reported | model |
-| model replay against transistors, x1 peak (%) | ME_TT | ME_SS | ME_FF | 10 | model and ext |
+| sinc2 mean error at -0.5 / +0.1 / +0.5 of full scale (%) | 0.024 / 0.031 / 0.012 | 0.036 at +0.5 | 0.048 at +0.5 | 1 | ext |
+| supply-pin power at +0.1 (tt) and +0.5 of full scale (uW) | 222.1 | 141.6 | 325.4 | 300 at tt | ext |
+| sampled x1 peak, -3 dBFS 4 kHz sine (% of full scale) | 25.6 | 25.7 | 25.5 | 35 | ext |
+| wrong decisions, changes of d outside its window, register misses (sine) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | ext |
+| largest dip of d outside the comparator window (mV) | 33.5 | 28.4 | 31.3 | reported | ext |
+| integrator 1 settling to 0.1 % from ph2d (ns) | 74.3 | 106.1 | 57.9 | 200 | ext |
+| integrator 1 output excursion after ph2d (mV) | 414 | 436 | 390 | reported | ext |
+| integrator 1 phase margin, differential / common mode (deg) | 74.1 / 91.1 | 74.4 / 90.7 | 72.6 / 90.8 | 60 | ext |
+| integrator 2 phase margin, differential / common mode (deg) | 81.8 / 77.6 | 88.5 / 78.2 | 79.7 / 75.5 | 60 | schematic |
+| in-band input-referred noise, estimate (uVrms) | 7.48 | 6.57 | 8.73 | 10 | schematic |
+| of which kT/C / ota1 flicker / ota1 sampled white (uVrms) | 4.01 / 4.87 / 4.03 | 3.37 / 4.39 / 3.54 | 4.87 / 5.47 / 4.76 | | schematic |
+| reference start-up, slower of ramp and release (us) | 0.23 | 0.26 | 0.76 | 20 | ext |
+| output common-mode error after start-up (mV) | 14.8 | 14.3 | 6.1 | 30 | ext |
+| ota1 input offset, 30 mismatch samples, mean +-3 sigma (mV) | -0.75 to +0.67 | | | reported | schematic |
+| SNDR at -3 dBFS, 289 Hz (dB) | 92.5 | 93.7 | 91.2 | 86 (95 stretch) | model |
+| SNR / THD at -3 dBFS (dB) | 92.8 / -104.5 | 94.0 / -105.1 | 91.5 / -103.3 | reported | model |
+| dynamic range (dB) | 93.3 | 94.4 | 92.0 | reported | model |
+| model replay against transistors, x1 peak (%) | 2.60 | 2.48 | 3.21 | 10 | model and ext |
 
-OPEN_TEXT
+Every row of the specification is met at every corner it names, on the figures above. The
+stretch SNDR of 95 dB is not: the model gives 91.2 to 93.7 dB, because ota1's flicker and
+sampled white noise add about 6 uV to the 3.4 to 4.9 uV of kT/C, and 95 dB needs about 5.3 uV
+in all. The model replay drifts from the transistors by up to 1.5 % of full scale over the 256
+cycles, a steady step of about 0.006 % a cycle that an input-referred offset near 0.2 mV (OTA
+offset and charge injection, which the model leaves out) would explain; the peaks still agree
+within 3.2 %. The CPU time of a whole-modulator run stays above its 10-minute budget, at 18 to
+20 CPU-minutes inside the CI run beside seven other runs, and is on signoff/pending.
 
 ## Model
 
@@ -95,7 +102,23 @@ the noise, so flicker below about 50 Hz is not counted.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-PARAMS_TABLE
+| ota1 DC gain (dB) | 56.2 | 57.8 | 54.6 |
+| ota1 swing at 50 mV of margin (% of full scale) | 61.5 | 61.0 | 58.0 |
+| ota1 slew rate, differential (V/us) | 16.5 | 11.3 | 19.8 |
+| int1 closed-loop time constant (ns) | 4.60 | 5.62 | 4.11 |
+| ota2 DC gain (dB) | 51.6 | 53.3 | 50.4 |
+| ota2 swing at 50 mV of margin (% of full scale) | 61.5 | 61.0 | 58.0 |
+| ota2 slew rate, differential (V/us) | 20.4 | 12.5 | 25.4 |
+| int2 closed-loop time constant (ns) | 6.90 | 9.53 | 6.08 |
+| settling window, ph2d to the end of phase 2 (ns) | 469 | 468 | 470 |
+| ota1 white noise (nV/rtHz) | 21.7 | 19.7 | 24.8 |
+| ota1 flicker noise at 1 Hz (nV/rtHz) | 1841 | 1664 | 2043 |
+| ota1 sampled white noise in band (uVrms) | 4.02 | 3.52 | 4.75 |
+| comparator offset (mV) | 0.205 | 0.202 | 0.205 |
+| comparator noise, summer reset kT/C (uVrms) | 93 | 78 | 113 |
+| k1 / k2 from the netlist | 0.1667 / 0.2500 | 0.1667 / 0.2500 | 0.1667 / 0.2500 |
+| summer weights x1 : x2 over u | 12.00 : 24.00 | 12.00 : 24.00 | 12.00 : 24.00 |
+| closed-loop model x1 peak at -3 dBFS (% of full scale) | 30.5 | 30.6 | 30.5 |
 
 modulator_sine replays the transistor run through the model's first integrator, open loop and
 noiseless: the same sampled input and the same bits, from the transistor's x1 at the window
@@ -107,6 +130,15 @@ The long records are make targets outside CI: `make records` writes doc/records.
 against amplitude, a DC sweep to 0.95 of full scale with the integrator peaks, and an overload
 of 1.2 of full scale with its recovery) and `make crossings` writes doc/crossings.md, which
 includes the model SNDR at each crossing.
+
+In the recorded `make records` run (block parameters of the circuit before the comparator's hold
+capacitors, which move only the comparator offset the model takes), the peak SNDR is 93.1, 94.1
+and 91.9 dB and the dynamic range 94.0, 95.2 and 92.6 dB at tt, ss_cold and ff_hot. DC inputs
+up to 0.90 of full scale convert with neither integrator at its swing limit, and at 0.95 the
+second integrator clips while the sinc2 mean stays within 0.06 % of full scale. After 1024 cycles
+at 1.2 of full scale, both integrators were back within 1.1 times their clean peaks 28 cycles
+after the input returned at ff_hot and 1133 cycles after at tt. At ss_cold they were not back
+within the 4096 cycles of the record, although the sinc2 mean of the last 256 bits was exact.
 
 ## Mismatch
 
