@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from moiremodulator import measure  # noqa: E402
+from moiremodulator import blocks, measure  # noqa: E402
 
 # OUTPUT STACK OF OTA1
 # Terminals as nets of int1: model, drain, gate, source
@@ -24,7 +24,7 @@ STACK = {
     "xmsrcn": ("sg13_lv_pmos", "xota.topn", "vbp", "vdd"),
 }
 WAVES = ["x1p", "x1n", "ph1", "ph2", "ph2d"]
-LEAD = 2e-9
+LEAD = blocks.LEAD
 
 
 # PROBES
@@ -82,13 +82,6 @@ def write_probes(netlist, script, listing):
 
 # FIGURES
 
-def first_after(edges, time, what):
-    later = edges[edges > time]
-    if len(later) == 0:
-        raise ValueError(f"no {what} after {time * 1e9:.1f} ns")
-    return float(later[0])
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -104,9 +97,7 @@ def main():
     # EDGES
     # The DAC window latch switches the references before ph2d reaches mid-supply, so the value
     # before the step is read LEAD ahead of the edge. Times still count from the edge.
-    edge = first_after(measure.crossings(time, trace["ph2d"], vdd / 2, rising=True), time[0] + LEAD, "ph2d rise")
-    phase2_end = first_after(measure.crossings(time, trace["ph2"], vdd / 2, rising=False), edge, "ph2 fall")
-    sample = first_after(measure.crossings(time, trace["ph1"], vdd / 2, rising=False), phase2_end, "ph1 fall")
+    edge, phase2_end, sample = blocks.step_edges(trace, vdd)
 
     # SETTLING
     # The search ends with phase 2, since the next stage's sampling kicks x1 early in phase 1 and

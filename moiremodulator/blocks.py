@@ -171,14 +171,25 @@ def first_after(edges, time, what):
     return float(later[0])
 
 
+def step_edges(trace, vdd):
+    """ph2d rising that starts the step, the end of its phase 2, and the ph1 fall that samples it.
+
+    The DAC window latch switches the references before ph2d reaches mid-supply, so the edge is
+    looked for from LEAD into the trace.
+    """
+    time = trace["time"]
+    edge = first_after(measure.crossings(time, trace["ph2d"], vdd / 2, rising=True), time[0] + LEAD, "ph2d rise")
+    phase2_end = first_after(measure.crossings(time, trace["ph2"], vdd / 2, rising=False), edge, "ph2 fall")
+    sample = first_after(measure.crossings(time, trace["ph1"], vdd / 2, rising=False), phase2_end, "ph1 fall")
+    return edge, phase2_end, sample
+
+
 def step_figures(folder, integrator, vdd):
     """{slew (V/s), tau (s), window (s), step (V)} of one integrator's step."""
     trace = measure.read_wrdata(folder / f"{integrator}_step.txt", ["outp", "outn", "ph1", "ph2", "ph2d"])
     time = trace["time"]
     output = trace["outp"] - trace["outn"]
-    edge = first_after(measure.crossings(time, trace["ph2d"], vdd / 2, rising=True), time[0] + LEAD, "ph2d rise")
-    phase2_end = first_after(measure.crossings(time, trace["ph2"], vdd / 2, rising=False), edge, "ph2 fall")
-    sample = first_after(measure.crossings(time, trace["ph1"], vdd / 2, rising=False), phase2_end, "ph1 fall")
+    edge, phase2_end, sample = step_edges(trace, vdd)
     slew, tau, _, step = measure.step_dynamics(time, output, edge - LEAD, phase2_end - LEAD, sample - LEAD)
     return {"slew": slew, "tau": tau, "window": phase2_end - edge, "step": step}
 
