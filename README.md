@@ -79,7 +79,8 @@ in all. The model replay drifts from the transistors by up to 1.5 % of full scal
 cycles, a steady step of about 0.006 % a cycle that an input-referred offset near 0.2 mV (OTA
 offset and charge injection, which the model leaves out) would explain; the peaks still agree
 within 3.2 %. The CPU time of a whole-modulator run stays above its 10-minute budget, at 18 to
-20 CPU-minutes inside the CI run beside seven other runs, and is on signoff/pending.
+20 CPU-minutes inside the CI run beside seven other runs and 17.0 CPU-minutes for `make convert`
+alone on the machine, and is on signoff/pending.
 
 The sign-off of both configurations took 1672 s of wall time on 8 cores with no other simulation on the machine (the whole `.ci/run` 28.3 minutes), and signoff/modulator.toml ended with SIGNOFF PASS. signoff/integrator1.toml ends with SIGNOFF OPEN on its one 'tool:' row.
 
