@@ -80,7 +80,8 @@ in all. The model replay drifts from the transistors by up to 1.5 % of full scal
 cycles, a steady step of about 0.006 % a cycle that an input-referred offset near 0.2 mV (OTA
 offset and charge injection, which the model leaves out) would explain; the peaks still agree
 within 3.2 %. The CPU time of a whole-modulator run stays above its 10-minute budget, at 18 to
-20 CPU-minutes inside the CI run beside seven other runs, and is on signoff/pending.
+20 CPU-minutes inside the CI run beside seven other runs and 17.0 CPU-minutes for `make convert`
+alone on the machine, and is on signoff/pending.
 
 ## Model
 
