@@ -8,8 +8,12 @@ vrefp refp_source 0 pwl(0 0 {tramp} {vdd/2 + 0.3})
 vrefn refn_source 0 pwl(0 0 {tramp} {vdd/2 - 0.3})
 rrefp refp_source refp 50
 rrefn refn_source refn 50
-crefp refp 0 10n
-crefn refn 0 10n
+
+* The pin capacitors return to the source nodes, which are AC grounds, so each pin still sees
+* 50 Ohm and 10 nF. Returned to ground they hold 9 nC, and runs stalled on the pin node at
+* switching edges ("timestep too small") where the same runs complete this way.
+crefp refp refp_source 10n
+crefn refn refn_source 10n
 
 * CLOCK
 vclk clk_source 0 pulse(0 {vdd} {tclock} 1n 1n {period/2 - 1n} {period})

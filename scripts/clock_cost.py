@@ -16,9 +16,13 @@ NAMES = ["clk", "ph1", "ph2", "ph1d", "ph2d"]
 COUNTS = ["Total iterations", "Accepted timepoints", "Rejected timepoints", "Total analysis time (seconds)"]
 
 
-def short_deck(warmup, cycles):
+def short_deck(warmup, cycles, step_cap):
     """benches/modulator_dc.sp with fewer cycles, ngspice statistics and the clock probes."""
     text = (ROOT / "benches" / "modulator_dc.sp").read_text()
+    if step_cap:
+        text, found = re.subn(r"^\.tran 1n \{tstop\} 0 \S+$", f".tran 1n {{tstop}} 0 {step_cap}", text, flags=re.MULTILINE)
+        if found != 1:
+            sys.exit("benches/modulator_dc.sp: no '.tran 1n {tstop} 0 CAP' line")
     lines = text.splitlines()
     if not lines[0].strip():
         sys.exit("benches/modulator_dc.sp has no title line")
@@ -38,9 +42,13 @@ def short_deck(warmup, cycles):
     return text
 
 
-def short_config(clkgen, deck):
-    """signoff/modulator.toml with another clock generator and the short bench."""
+def short_config(clkgen, deck, options):
+    """signoff/modulator.toml with another clock generator, solver options and the short bench."""
     text = (ROOT / "signoff" / "modulator.toml").read_text()
+    if options:
+        text, found = re.subn(r'^options = ".*"$', f'options = "{options}"', text, flags=re.MULTILINE)
+        if found != 1:
+            sys.exit("signoff/modulator.toml: no [spice] options line")
     text, found = re.subn(r'^schematic = "cells/clkgen\.spice"$', f'schematic = "{clkgen}"', text,
                           flags=re.MULTILINE)
     if found != 1:
@@ -63,6 +71,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--clkgen", default="cells/clkgen.spice", help="clock generator netlist, from the root")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--step-cap", default="", help="largest time step in place of the deck's, e.g. 16n")
+    parser.add_argument("--options", default="", help="solver options in place of the configuration's")
     parser.add_argument("--warmup", type=int, default=4)
     parser.add_argument("--cycles", type=int, default=24)
     parser.add_argument("--out", default="build/clock_cost")
@@ -73,9 +83,9 @@ def main():
     if not (ROOT / args.clkgen).is_file():
         sys.exit(f"no clock generator at {args.clkgen}")
     deck = out / "modulator_short.sp"
-    deck.write_text(short_deck(args.warmup, args.cycles))
+    deck.write_text(short_deck(args.warmup, args.cycles, args.step_cap))
     config = out / "short.toml"
-    config.write_text(short_config(args.clkgen, deck.relative_to(ROOT).as_posix()))
+    config.write_text(short_config(args.clkgen, deck.relative_to(ROOT).as_posix(), args.options))
 
     # RUN
     busy_before = ngspice_count()
@@ -103,6 +113,10 @@ def main():
     simulated_us = time[-1] * 1e6
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     print(f"clock generator {args.clkgen}, corner {args.corner}, {simulated_us:.1f} us simulated")
+    if args.options:
+        print(f"  solver options: {args.options}")
+    if args.step_cap:
+        print(f"  step cap: {args.step_cap}")
     for name in COUNTS:
         print(f"  {name}: {values[name]:g}")
     print(f"  CPU of the run: {cpu:.1f} s, {cpu / simulated_us:.2f} s per simulated us")

@@ -32,7 +32,10 @@ for name in "${names[@]}"; do
     esac
     [ "${code:-1}" = 0 ] || status=1
 done
-echo "sign-off wall time: $(( $(date +%s) - start )) s for ${#names[@]} configurations"
+# CPU of every finished child, ngspice and the layout tools included, from the shell's own count
+times > build/signoff-times.txt
+cpu=$(tail -n 1 build/signoff-times.txt | awk '{ for (i = 1; i <= 2; i++) { split($i, part, "m"); sum += part[1] * 60 + part[2] } } END { printf "%.1f", sum / 60 }')
+echo "sign-off wall time: $(( $(date +%s) - start )) s for ${#names[@]} configurations, ${cpu} CPU-minutes (user and system time of its children)"
 echo "== signoff/pending"
 if [ -f signoff/pending ]; then cat signoff/pending; else echo "signoff/pending is missing"; status=1; fi
 exit $status
