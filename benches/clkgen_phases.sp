@@ -24,7 +24,7 @@ xload9 phc vss cparasitic c=30f
 
 .control
 set num_threads=1
-save vdd ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phc i(vsupply)
+save vdd clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phc i(vsupply)
 tran 0.02n 4u 0 0.2n
 
 meas tran supply find v(vdd) at=2u
@@ -149,6 +149,24 @@ echo "phc_close_ns = $&phc_close_ns"
 echo "phc_to_ph2d_ns = $&phc_to_ph2d_ns"
 echo "phc_glitch_pct = $&phc_glitch_pct"
 echo "timing_errors = $&errors"
+
+* EDGES AGAINST THE CLOCK
+* Each phase edge of one period, timed from clk rising at mid-supply, with its 10-90% time.
+* The int1_step bench of the drawn integrator rebuilds the phases from these figures.
+foreach node ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db
+  meas tran riseat trig v(clk) val=$&half td=$&late rise=1 targ v($node) val=$&half td=$&late rise=1
+  meas tran fallat trig v(clk) val=$&half td=$&late rise=1 targ v($node) val=$&half td=$&late fall=1
+  meas tran risetime trig v($node) val=$&low td=$&late rise=1 targ v($node) val=$&high td=$&late rise=1
+  meas tran falltime trig v($node) val=$&high td=$&late fall=1 targ v($node) val=$&low td=$&late fall=1
+  let value = 1e9*riseat
+  echo "{$node}_rise_at_ns = $&value"
+  let value = 1e9*fallat
+  echo "{$node}_fall_at_ns = $&value"
+  let value = 1e9*risetime
+  echo "{$node}_rise_time_ns = $&value"
+  let value = 1e9*falltime
+  echo "{$node}_fall_time_ns = $&value"
+end
 .endc
 
 .end
