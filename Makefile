@@ -3,7 +3,7 @@ CONFIG := signoff/modulator.toml
 CORNER ?= tt
 DCIN ?= 0.1
 
-.PHONY: all convert sine model check test signoff tables bench mismatch layout layout-plot netlists headroom crossings records plots clean
+.PHONY: all convert sine model check test signoff tables bench mismatch layout layout-plot netlists phases headroom crossings records plots clean
 
 all: convert
 
@@ -48,6 +48,10 @@ layout-plot: layout
 netlists: layout
 	signoff extract signoff/integrator1.toml int1 -D int1_netlist=
 	$(PYTHON) scripts/merge_fingers.py build/extracted/int1.spice build/netlists/int1.spice
+
+# Clock phases of clkgen_phases at the drawn integrator's corners, for its int1_step bench
+phases:
+	$(PYTHON) scripts/phase_table.py
 
 # OTA headroom over every process, supply and temperature: build/headroom/headroom.md
 headroom:
