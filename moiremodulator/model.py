@@ -295,13 +295,19 @@ def capacitor_arrays(text, corner="typ", cells=tuple(ARRAYS)):
 
     if "summer" not in cells:
         return arrays
-    loads = {node: 0.0 for node in SUMMER_TOP}
-    for nodes, parameters in _elements(text, "summer", "cparasitic"):
-        for node in SUMMER_TOP:
-            if node in nodes and "c" in parameters:
-                loads[node] += parse_value(parameters["c"])
-    arrays["cpar"] = Array(0, sum(loads.values()) / 2)
+    loads = wire_loads(text, "summer")
+    arrays["cpar"] = Array(0, sum(loads.get(node, 0.0) for node in SUMMER_TOP) / 2)
     return arrays
+
+
+def wire_loads(text, cell):
+    """{net: F} of the estimated wire loads (cparasitic to vss) inside a cell."""
+    loads = {}
+    for nodes, parameters in _elements(text, cell, "cparasitic"):
+        if len(nodes) != 2 or nodes[1].lower() != "vss" or "c" not in parameters:
+            raise ValueError(f"cparasitic in {cell} that is not one net's load to vss: {nodes} {parameters}")
+        loads[nodes[0]] = loads.get(nodes[0], 0.0) + parse_value(parameters["c"])
+    return loads
 
 
 # LOOP

@@ -325,3 +325,20 @@ def test_netlist_counts_of_one_cell():
     assert arrays["cs1"].units == 4
     with pytest.raises(ValueError):
         model.capacitor_arrays(cells("int2_sc"), cells=["int1_sc"])
+
+
+def test_wire_loads_of_a_cell():
+    loads = model.wire_loads(cells("int2_sc", "summer"), "int2_sc")
+    assert loads["botp"] == pytest.approx(10e-15)
+    assert loads["topn"] == pytest.approx(5e-15)
+    assert loads["outp"] == pytest.approx(30e-15)
+    text = ".subckt tiny a b vss\nxw1 a vss cparasitic c=2f\nxw2 a vss cparasitic c=3f\nxw3 b vss cparasitic c=7f\n.ends tiny\n"
+    assert model.wire_loads(text, "tiny") == pytest.approx({"a": 5e-15, "b": 7e-15})
+
+
+def test_wire_loads_refuse_a_load_between_two_nets():
+    text = ".subckt tiny a b vss\nxw1 a b cparasitic c=2f\n.ends tiny\n"
+    with pytest.raises(ValueError, match="one net's load"):
+        model.wire_loads(text, "tiny")
+    with pytest.raises(ValueError):
+        model.wire_loads(".subckt tiny a vss\nxw1 a vss cparasitic c=two\n.ends tiny\n", "tiny")
