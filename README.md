@@ -44,6 +44,13 @@ fingers merged back into multi-finger devices (scripts/merge_fingers.py). The ex
 
 ![Integrator 1 layout](doc/plots/int1_layout.png)
 
+The drawn configuration, signoff/integrator1.toml, judges the settling row on a bench that holds
+drawn cells only, int1 and bias. Sources rebuild the eight phases from what clkgen_phases
+measures at the same corner (benches/int1_phases.csv), and Cs2 and the summer's C1 load x1
+through ideal switches with the cells' wire loads. The step settles in 74.4 ns at tt, 106.6 ns
+at ss_cold and 57.8 ns at ff_hot, against 74.3, 106.1 and 57.9 ns with the real clock generator
+and next stage. The row stays open until bias has its layout.
+
 ## Results
 
 The figures below come from the `signoff run` of a clean-clone `.ci/run` on 2026-12-23
@@ -82,7 +89,7 @@ within 3.2 %. The CPU time of a whole-modulator run stays above its 10-minute bu
 20 CPU-minutes inside the CI run beside seven other runs and 17.0 CPU-minutes for `make convert`
 alone on the machine, and is on signoff/pending.
 
-The sign-off of both configurations took 1672 s of wall time on 8 cores with no other simulation on the machine (the whole `.ci/run` 28.3 minutes), and signoff/modulator.toml ended with SIGNOFF PASS. signoff/integrator1.toml ends with SIGNOFF OPEN on its one 'tool:' row.
+The sign-off of both configurations took 1672 s of wall time on 8 cores with no other simulation on the machine (the whole `.ci/run` 28.3 minutes), and signoff/modulator.toml ended with SIGNOFF PASS. signoff/integrator1.toml ended with SIGNOFF OPEN on its one 'tool:' row; that row now waits for the drawn bias instead (see Integrator 1).
 
 ![Model output spectrum at -3 dBFS](doc/plots/model_spectrum.png)
 
@@ -112,7 +119,8 @@ prints the model's block parameters and SNDR at a corner. Longer records, outsid
 `make crossings` (doc/crossings.md), `make headroom` (OTA headroom over process, supply and
 temperature) and `make mismatch` (30-sample comparator offset and integrator-1 step at tt).
 `make plots RUNS=build/signoff/modulator/spec` redraws the datasheet's transistor plots from a
-sign-off run.
+sign-off run. `make phases` reruns clkgen_phases at the drawn integrator's corners and rewrites
+benches/int1_phases.csv, which any change to the clock generator needs.
 
 ## Repository
 

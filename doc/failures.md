@@ -259,3 +259,8 @@ Each entry gives what failed, the cause and the fix.
 - Fix, first: a 7 ns step cap, as start-up has. The same run completed with 7 ns (1055 s) and with 8 ns (1036 s) beside other simulations, with the same mean error of 0.024 %.
 - Second stall: once the comparator had its hold capacitors, the next clean-clone CI run stopped the same tt run at -0.5 with 7 ns, 36.9 us in, again at refp.
 - Fix, second: an 8 ns step cap. All five DC runs (tt at -0.5, +0.1 and +0.5, ss_cold and ff_hot at +0.5) completed with 8 ns and with 6 ns, ten runs side by side, with the same means to 0.001 %. 8 ns was kept because it costs fewer time points.
+
+## Drawn-integrator row held on schematic cells
+- What: signoff/integrator1.toml ended SIGNOFF OPEN on its settling row, listed as a fault of signoff.
+- Cause: its int1_step bench clocked int1 with the schematic clkgen and loaded it with the schematic int2_sc and summer. A row of kind analog holds the schematic while any cell of its bench has no layout, as signoff documents, so the row could never judge drawn cells.
+- Fix: the drawn configuration's int1_step holds int1 and bias only. Sources rebuild the eight phases from clkgen_phases at the corner, and Cs2 and the summer's C1 load x1 through ideal switches. It settles in 74.4, 106.6 and 57.8 ns at tt, ss_cold and ff_hot, against 74.3, 106.1 and 57.9 ns with the real clock generator and next stage. The row now waits only for the drawn bias.
