@@ -17,7 +17,7 @@ xph1bp ph1b ph1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * PH1D DELAY
 * ramp1 falls through the resistor and is recharged at once as ph1 rises.
-xrs1 ph1 ramp1 vss rppd w=0.5u l=44.5u ; 23 kOhm into 100 fF
+xrs1 ph1 ramp1 vss rppd w=0.5u l=38u ; 20 kOhm into 100 fF, ph1d 3.0 to 4.6 ns behind ph1 over the corners and crossings
 xcs1 ramp1 vss cap_cmim w=8.16u l=8.16u
 xset1 ramp1 request1b vdd vdd sg13_lv_pmos w=1u l=0.13u ; ph1d rises 0.2 to 0.6 ns behind ph1
 xs1n late1 ramp1 vss vss sg13_lv_nmos w=4u l=0.3u ; NMOS-heavy and long, so its threshold rises with Vtn at ss_cold where the RC is slow
@@ -50,10 +50,10 @@ xph2p ph2 ph2b vdd vdd sg13_lv_pmos w=2u l=0.13u
 * PH2D DELAY
 * ramp2 falls through the resistor as ph2b falls and is refilled at once as ph2 falls, so the
 * sense chain switches back inside the clock edge and not later in phase 1.
-xrs2 ph2b ramp2 vss rppd w=0.5u l=88u ; 46 kOhm into 250 fF
+xrs2 ph2b ramp2 vss rppd w=0.5u l=82.5u ; 43 kOhm into 250 fF, centred in the 10 to 20 ns window between slow-cold and fast-hot crossings
 xcs2 ramp2 vss cap_cmim w=12.9u l=12.9u
 xreset2 ramp2 ph2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xs2n late2 ramp2 vss vss sg13_lv_nmos w=4u l=0.3u ; as the ph1d sense, 14.3 to 16.0 ns over the corners
+xs2n late2 ramp2 vss vss sg13_lv_nmos w=4u l=0.3u ; as the ph1d sense, 13.6 to 14.7 ns over the corners
 xs2p late2 ramp2 vdd vdd sg13_lv_pmos w=1u l=0.3u
 xs3n late2b late2 vss vss sg13_lv_nmos w=0.5u l=0.13u ; gate_delay inv 0.5/1 fo4 0.08 ns at ss_cold
 xs3p late2b late2 vdd vdd sg13_lv_pmos w=1u l=0.13u

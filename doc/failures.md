@@ -264,3 +264,8 @@ Each entry gives what failed, the cause and the fix.
 - What: signoff/integrator1.toml ended SIGNOFF OPEN on its settling row, listed as a fault of signoff.
 - Cause: its int1_step bench clocked int1 with the schematic clkgen and loaded it with the schematic int2_sc and summer. A row of kind analog holds the schematic while any cell of its bench has no layout, as signoff documents, so the row could never judge drawn cells.
 - Fix: the drawn configuration's int1_step holds int1 and bias only. Sources rebuild the eight phases from clkgen_phases at the corner, and Cs2 and the summer's C1 load x1 through ideal switches. It settles in 74.4, 106.6 and 57.8 ns at tt, ss_cold and ff_hot, against 74.3, 106.1 and 57.9 ns with the real clock generator and next stage. The row now waits only for the drawn bias.
+
+## Clock generator delays at the crossings
+- What: at ff, 1.32 V and 125 C with slow passives, ph1d fell 5.32 ns after ph1 (target 2 to 5 ns) and ph2d rose 20.9 ns after ph2 (target 10 to 20 ns).
+- Cause: both delays are an rppd resistor into a MIM ramp, sensed by an NMOS-heavy inverter whose threshold rises with Vtn. That tracks the process corners, where slow transistors come with slow passives, but adds up at the crossings. At ss, 1.08 V and -40 C with fast passives the same delays were 3.37 and 10.9 ns, a spread of 1.9 against the window's 2.
+- Fix: both resistors shortened (44.5 to 38 um and 88 to 82.5 um), which centres the delays in their windows. clkgen_phases now gives ph1d 3.00 to 4.63 ns and ph2d 10.30 to 19.64 ns over tt, ss_cold, ff_hot and the six crossings.
