@@ -1,7 +1,7 @@
 modulator DC conversion
 .param dcin=0.1
 .include benches/modulator_env.spice
-.param warmup=16 cycles=256
+.param warmup=8 cycles=256
 .param tstop={tclock + (warmup + cycles + 1)*period}
 
 vinp inp_source 0 pwl(0 0 {tramp} {vdd/2 + 0.3*dcin})

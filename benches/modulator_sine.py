@@ -31,7 +31,7 @@ def main():
                             if line.strip() != ".include cells/int1.spice")
     body = f"""
 {environment}
-.param warmup=16 cycles=256
+.param warmup=8 cycles=256
 .param tstop={{tclock + (warmup + cycles + 1)*period}}
 
 * SINE INPUT

@@ -1,6 +1,8 @@
 modulator start-up
 .include benches/modulator_env.spice
-.param tstop={tclock + 64*period}
+* The common modes settle within about 6 us of the first clock edge, and the figure reads the
+* last 8 of 32 cycles.
+.param tstop={tclock + 32*period}
 
 vinp inp_source 0 pwl(0 0 {tramp} {vdd/2})
 vinn inn_source 0 pwl(0 0 {tramp} {vdd/2})
