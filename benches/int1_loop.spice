@@ -4,7 +4,7 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 
 * BIAS
-xbias vdd vss vbp vbn vcp vcn vcm vcmi bias
+xbias vdd vss vss vbp vbn vcp vcn vcm vcmi bias
 
 * PINS
 vinput insrc 0 {vdd/2}

@@ -52,7 +52,7 @@ rbit bitsrc d 50
 rbitb bitbsrc db 50
 
 * CIRCUIT
-xbias vdd vss vbp vbn vcp vcn vcm vcmi bias
+xbias vdd vss vss vbp vbn vcp vcn vcm vcmi bias
 xclkgen vdd vss clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phc clkgen
 .include cells/int1.spice
 .include cells/int2.spice

@@ -5,7 +5,7 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 
 * BIAS
-xbias vdd vss vbp vbn vcp vcn vcm vcmi bias
+xbias vdd vss vss vbp vbn vcp vcn vcm vcmi bias
 
 * INPUT PINS
 * In operation x1 drives these pins. A copy of vcm stands in, through 100 Ohm for the int1 output.

@@ -1,7 +1,7 @@
 ota1 input-referred offset
 
 vdd vdd 0 {vdd}
-xbias vdd 0 vbp vbn vcp vcn vcm vcmi bias
+xbias vdd 0 0 vbp vbn vcp vcn vcm vcmi bias
 xdut vdd 0 inp inn outp outn cmc vbp vbn vcp vcn ota1
 
 * DC FEEDBACK

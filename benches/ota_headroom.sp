@@ -3,7 +3,7 @@ ota1 and ota2 headroom at vcm and at the settled swing
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
 vground vss 0 0
-xbias vdd vss vbp vbn vcp vcn vcm vcmi bias
+xbias vdd vss vss vbp vbn vcp vcn vcm vcmi bias
 
 * OTAS
 xota1 vdd vss inp1 inn1 outp1 outn1 cmc1 vbp vbn vcp vcn ota1

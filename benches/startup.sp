@@ -9,7 +9,7 @@ vinn inn_source 0 pwl(0 0 {tramp} {vdd/2})
 * Its nodes are held at the zero-current state through the operating point and released
 * at time zero, so only the start-up branch can bring it up.
 vwarm warm_vdd 0 {vdd}
-xwarm warm_vdd 0 warm_vbp warm_vbn warm_vcp warm_vcn warm_vcm warm_vcmi bias
+xwarm warm_vdd 0 0 warm_vbp warm_vbn warm_vcp warm_vcn warm_vcm warm_vcmi bias
 .ic v(warm_vbp)={vdd} v(warm_vbn)=0 v(xwarm.core)=0 v(xwarm.cg)=0 v(xwarm.kick)=0
 
 .tran 1n {tstop} 0 7n

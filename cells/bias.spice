@@ -1,4 +1,4 @@
-.subckt bias vdd vss vbp vbn vcp vcn vcm vcmi
+.subckt bias vdd vss pd vbp vbn vcp vcn vcm vcmi
 
 * CONSTANT-GM CORE
 * The cascodes hold both core devices near the same drain voltage. Without them the drain
@@ -38,7 +38,7 @@ xcvbnshift vbnd vbn cap_cmim w=25u l=25u
 * The pull-up is always on and loses to the detector once the vbn unit carries current, so
 * the kick also fires when the supply is already up and every node sits at zero. It pulls vcp
 * as well as vbp, because the vbn unit needs vcp and vcp needs vbn, and both can rest at zero.
-xmpullup kick vss vdd vdd sg13_lv_pmos w=0.15u l=10u
+xmpullup kick pd vdd vdd sg13_lv_pmos w=0.15u l=10u
 xmdetect kick vbnd vss vss sg13_lv_nmos w=4u l=1u ; on vbnd, since vbn alone left kick at 0.34 V cold
 xmkick vbp kick vss vss sg13_lv_nmos w=0.5u l=1u
 xmkickcp vcp kick vss vss sg13_lv_nmos w=0.5u l=1u
@@ -50,14 +50,16 @@ xmkickcp vcp kick vss vss sg13_lv_nmos w=0.5u l=1u
 * and leave the cascodes their room when cold.
 xmvcnsrc vcn vbp vdd vdd sg13_lv_pmos w=20u l=3u ng=2 ; half a vbp unit, 2.5 uA
 xmvcnrep vcn vcn ncs vss sg13_lv_nmos w=7.5u l=1u ; OTA NMOS cascode density, 0.33 uA/um
-xrncshigh vdd ncs vss rppd w=0.5u l=449u ; 230 kOhm
+xmcutncs ncstop pd vdd vdd sg13_lv_pmos w=4u l=0.13u ; about 0.1 % of the upper leg
+xrncshigh ncstop ncs vss rppd w=0.5u l=449u ; 230 kOhm
 xrncslow ncs vss vss rppd w=0.5u l=68.5u ; 35 kOhm, ncs = 0.13 vdd + 30 kOhm x 2.5 uA
 
 xmvcpsrc1 vcp vbn vcpmid vss sg13_lv_nmos w=32u l=4u ng=4 ; two stacked vbn units, about 2.5 uA
 xmvcpsrc2 vcpmid vbn vss vss sg13_lv_nmos w=32u l=4u ng=4
 xmvcprep vcp vcp pcs vdd sg13_lv_pmos w=12.5u l=0.35u ng=5 ; OTA PMOS cascode density, 0.2 uA/um
 xrvcplow vdd pcs vss rppd w=0.5u l=31u ; 16 kOhm
-xrvcphigh pcs vss vss rppd w=0.5u l=141u ; 72 kOhm, pcs = vdd - 0.22 V (-40 C) to 0.24 V (125 C) at 1.08 V
+xrvcphigh pcs pcsfoot vss rppd w=0.5u l=141u ; 72 kOhm, pcs = vdd - 0.22 V (-40 C) to 0.24 V (125 C) at 1.08 V
+xmcutpcs pcsfoot pdb vss vss sg13_lv_nmos w=4u l=0.13u ; in the lower leg, where its resistance moves pcs least
 
 * INPUT COMMON MODE
 * fold copies the OTA fold nodes with a cascode replica on a sink of its own, and x stands in
@@ -68,16 +70,36 @@ xrvcphigh pcs vss vss rppd w=0.5u l=141u ; 72 kOhm, pcs = vdd - 0.22 V (-40 C) t
 * 125 C).
 xmfold vdd vcn fold vss sg13_lv_nmos w=2.25u l=1u ; near the OTA NMOS cascode density, 1.5 uA less the chain
 xmfoldsink fold vbn vss vss sg13_lv_nmos w=9.6u l=4u ; 0.3 vbn unit, 1.5 uA
-xrcmi1 vdd x vss rppd w=0.5u l=780u ; 400 kOhm
+xmcutcmi cmitop pd vdd vdd sg13_lv_pmos w=4u l=0.13u ; under 1 mV of drop at the chain's 1.5 uA
+xrcmi1 cmitop x vss rppd w=0.5u l=780u ; 400 kOhm
 xrcmi2 x fold vss rppd w=0.5u l=780u ; 400 kOhm
 xmpair x vcmi vcmi x sg13_lv_pmos w=20u l=0.5u ng=2 ; ota1 pair density, 0.033 uA/um at gm/ID 29
 xmvcmisink vcmi vbn vss vss sg13_lv_nmos w=4.4u l=4u ; 0.14 vbn unit, 0.69 uA
 
 * COMMON-MODE DIVIDER
-xrdiv1 vdd div vss rppd w=0.5u l=232u ; 119 kOhm each, 2.5 uA at tt
+* A switch at each end, of about equal resistance, so that vcm stays at vdd/2.
+xmcutdivhigh divtop pd vdd vdd sg13_lv_pmos w=6u l=0.13u ; three times the NMOS width for equal resistance
+xrdiv1 divtop div vss rppd w=0.5u l=232u ; 119 kOhm each, 2.5 uA at tt
 xrdiv2 div vcm vss rppd w=0.5u l=232u
 xrdiv3 vcm divlow vss rppd w=0.5u l=232u
-xrdiv4 divlow vss vss rppd w=0.5u l=232u
+xrdiv4 divlow divfoot vss rppd w=0.5u l=232u
+xmcutdivlow divfoot pdb vss vss sg13_lv_nmos w=2u l=0.13u
+
+* POWER-DOWN
+* pd high holds every bias line at the rail that turns its devices off, and holds the kick
+* low with its pull-up off. The core then rests in the zero-current state, from which the
+* start-up branch brings it up when pd falls.
+xmpdinvp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ; small, it drives only switch gates
+xmpdinvn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmoffvbp vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.5u ; long, under 2 nA off at ff_hot
+xmoffvcp vcp pdb vdd vdd sg13_lv_pmos w=1u l=0.5u
+xmoffvbn vbn pd vss vss sg13_lv_nmos w=0.3u l=0.13u ; shortest, the halo keeps it near 1.4 nA off at ff_hot
+xmoffvcn vcn pd vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmoffcore core pd vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmoffcg cg pd vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmoffkick kick pd vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmoffvcm vcm pd vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmoffvcmi vcmi pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * DECOUPLING
 xcvcm1 vcm vss cap_cmim w=40u l=40u

@@ -1,5 +1,6 @@
 .subckt modulator vdd vss inp inn refp refn clk d db
-xbias vdd vss vbp vbn vcp vcn vcm vcmi bias
+* The top cell has no pd pin, so bias is held powered.
+xbias vdd vss vss vbp vbn vcp vcn vcm vcmi bias
 xclock vdd vss clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phc clkgen
 xint1 vdd vss inp inn refp refn d db vbp vbn vcp vcn vcm vcmi ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db x1p x1n int1
 xint2 vdd vss x1p x1n vbp vbn vcp vcn vcm vcmi ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db x2p x2n int2

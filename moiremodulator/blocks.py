@@ -64,7 +64,7 @@ def ota_dc_deck():
 * SUPPLY AND BIAS
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
-xbias vdd vss vbp vbn vcp vcn vcm vcmi bias
+xbias vdd vss vss vbp vbn vcp vcn vcm vcmi bias
 
 * OTAS
 xota1 vdd vss xota1_inp xota1_inn xota1_outp xota1_outn xota1_cmc vbp vbn vcp vcn ota1
@@ -205,7 +205,7 @@ def noise_deck():
 * SUPPLY AND PINS
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
-xbias vdd vss vbp vbn vcp vcn vcm vcmi bias
+xbias vdd vss vss vbp vbn vcp vcn vcm vcmi bias
 vinput insrc 0 {{vdd/2}} ac 1
 rinp insrc inp 1k
 rinn insrc inn 1k
