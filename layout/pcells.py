@@ -12,7 +12,7 @@ layout.technology_name = "sg13g2"
 layout.dbu = 0.001
 
 # EACH VARIANT AS A PLAIN CELL
-# The proxy cell is copied into a cell named by int1.py, so that the GDS holds no library context.
+# The proxy cell is copied into a cell named by the layout script, so that the GDS holds no library context.
 for name, (pcell, parameters) in sorted(variants.items()):
     proxy = layout.create_cell(pcell, "SG13_dev", parameters)
     if proxy is None or proxy.bbox().empty():
