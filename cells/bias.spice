@@ -116,11 +116,4 @@ xcvbn vbn vss cap_cmim w=20u l=20u
 xcvcp vcp vdd cap_cmim w=20u l=20u
 xcvcn vcn vss cap_cmim w=20u l=20u
 
-* WIRE LOADS
-xwvbp vbp vss cparasitic c=20f
-xwvbn vbn vss cparasitic c=20f
-xwvcp vcp vss cparasitic c=20f
-xwvcn vcn vss cparasitic c=20f
-xwvcm vcm vss cparasitic c=30f
-xwvcmi vcmi vss cparasitic c=30f
 .ends bias
