@@ -37,17 +37,21 @@ tables:
 mismatch: netlists
 	bash scripts/mismatch.sh
 
-# Integrator 1 drawn: the GDS, and its picture for the documents
+# Integrator 1 and bias drawn: the GDS, and their pictures for the documents
 layout:
 	$(PYTHON) layout/int1.py --out build/gds/int1.gds
+	$(PYTHON) layout/bias.py --out build/gds/bias.gds
 
 layout-plot: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py -rd gds=build/gds/int1.gds -rd png=doc/plots/int1_layout.png
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py -rd gds=build/gds/bias.gds -rd png=doc/plots/bias_layout.png
 
-# Extracted int1 with its fingers merged, the netlist that the benches simulate
+# Extracted int1 and bias with their fingers merged, the netlists that the benches simulate
 netlists: layout
 	signoff extract signoff/integrator1.toml int1 -D int1_netlist=
 	$(PYTHON) scripts/merge_fingers.py build/extracted/int1.spice build/netlists/int1.spice
+	signoff extract signoff/bias.toml bias -D bias_netlist=
+	$(PYTHON) scripts/merge_fingers.py build/extracted/bias.spice build/netlists/bias.spice
 
 # OTA headroom over every process, supply and temperature: build/headroom/headroom.md
 headroom:

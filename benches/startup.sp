@@ -12,12 +12,13 @@ vwarm warm_vdd 0 {vdd}
 xwarm warm_vdd 0 0 warm_vbp warm_vbn warm_vcp warm_vcn warm_vcm warm_vcmi bias
 .ic v(warm_vbp)={vdd} v(warm_vbn)=0 v(xwarm.core)=0 v(xwarm.cg)=0 v(xwarm.kick)=0
 
+* The core current is read as its drop across xrcore, at node src, which the extraction keeps.
 .tran 1n {tstop} 0 7n
 
 .control
 set num_threads=1
-save v(vdd) v(xdut.ph1) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) @n.xdut.xbias.xmcore.nsg13_lv_nmos[ids] @n.xwarm.xmcore.nsg13_lv_nmos[ids]
+save v(vdd) v(xdut.ph1) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xbias.src) v(xwarm.src)
 run
-wrdata startup.txt v(vdd) v(xdut.ph1) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) @n.xdut.xbias.xmcore.nsg13_lv_nmos[ids] @n.xwarm.xmcore.nsg13_lv_nmos[ids]
+wrdata startup.txt v(vdd) v(xdut.ph1) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xbias.src) v(xwarm.src)
 .endc
 .end
