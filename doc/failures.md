@@ -259,3 +259,14 @@ Each entry gives what failed, the cause and the fix.
 - Fix, first: a 7 ns step cap, as start-up has. The same run completed with 7 ns (1055 s) and with 8 ns (1036 s) beside other simulations, with the same mean error of 0.024 %.
 - Second stall: once the comparator had its hold capacitors, the next clean-clone CI run stopped the same tt run at -0.5 with 7 ns, 36.9 us in, again at refp.
 - Fix, second: an 8 ns step cap. All five DC runs (tt at -0.5, +0.1 and +0.5, ss_cold and ff_hot at +0.5) completed with 8 ns and with 6 ns, ten runs side by side, with the same means to 0.001 %. 8 ns was kept because it costs fewer time points.
+
+## Power-down pull-downs leaked into the bias lines at ff_hot
+- What: with pd low, the first power-down switches moved vcm by -1.9 mV, vcmi by -3.7 mV and vcn by -1.6 mV at ff_hot, where tt and ss_cold moved less than 0.6 mV.
+- Cause: each line had an NMOS pull-down of 0.5u by 0.5u, which leaks 19 nA with its gate at vss at ff, 125 C. The lv NMOS leaks least at the shortest channel, where the halo implant raises the threshold: 0.3u by 0.13u leaks 1.4 nA there.
+- Fix: every pull-down is 0.3u by 0.13u. With pd low the lines now stay within 0.7 mV of their values without pd at tt, ss_cold and ff_hot.
+
+## Resistor tracks of the bias layout over the pair row
+- What: the first bias layout shorted x and ncstop to vdd in LVS, and DRC found four Metal2 spacing errors near the tap of the pair row.
+- Cause: the rppd array stood a fixed 8 um above the transistor rows, but the thirteen tracks under it reach 10.3 um down, so they ran over the pair row's tracks and tap line.
+- Fix: the array's position counts the tracks under it. DRC and LVS are clean.
+
