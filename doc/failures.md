@@ -267,6 +267,6 @@ Each entry gives what failed, the cause and the fix.
 
 ## Resistor tracks of the bias layout over the pair row
 - What: the first bias layout shorted x and ncstop to vdd in LVS, and DRC found four Metal2 spacing errors near the tap of the pair row.
-- Cause: the rppd array stood a fixed 8 um above the transistor rows, but the thirteen tracks under it reach 10.3 um down, so they ran over the pair row's tracks and tap line.
+- Cause: the rppd array stood a fixed 8 um above the transistor rows, but the fifteen tracks under it reach 11.7 um down, so they ran over the pair row's tracks and tap line.
 - Fix: the array's position counts the tracks under it. DRC and LVS are clean.
 
