@@ -50,7 +50,7 @@ xmkickcp vcp kick vss vss sg13_lv_nmos w=0.5u l=1u
 * and leave the cascodes their room when cold.
 xmvcnsrc vcn vbp vdd vdd sg13_lv_pmos w=20u l=3u ng=2 ; half a vbp unit, 2.5 uA
 xmvcnrep vcn vcn ncs vss sg13_lv_nmos w=7.5u l=1u ; OTA NMOS cascode density, 0.33 uA/um
-xmcutncs ncstop pd vdd vdd sg13_lv_pmos w=4u l=0.13u ; about 0.1 % of the upper leg
+xmcutncs ncstop pd vdd vdd sg13_lv_pmos w=4u l=0.13u ; wide enough that ncs moves under 0.4 mV
 xrncshigh ncstop ncs vss rppd w=0.5u l=449u ; 230 kOhm
 xrncslow ncs vss vss rppd w=0.5u l=68.5u ; 35 kOhm, ncs = 0.13 vdd + 30 kOhm x 2.5 uA
 
@@ -59,7 +59,7 @@ xmvcpsrc2 vcpmid vbn vss vss sg13_lv_nmos w=32u l=4u ng=4
 xmvcprep vcp vcp pcs vdd sg13_lv_pmos w=12.5u l=0.35u ng=5 ; OTA PMOS cascode density, 0.2 uA/um
 xrvcplow vdd pcs vss rppd w=0.5u l=31u ; 16 kOhm
 xrvcphigh pcs pcsfoot vss rppd w=0.5u l=141u ; 72 kOhm, pcs = vdd - 0.22 V (-40 C) to 0.24 V (125 C) at 1.08 V
-xmcutpcs pcsfoot pdb vss vss sg13_lv_nmos w=4u l=0.13u ; in the lower leg, where its resistance moves pcs least
+xmcutpcs pcsfoot pdb vss vss sg13_lv_nmos w=4u l=0.13u ; in the lower leg, where it moves pcs least (0.6 mV)
 
 * INPUT COMMON MODE
 * fold copies the OTA fold nodes with a cascode replica on a sink of its own, and x stands in
