@@ -44,6 +44,23 @@ fingers merged back into multi-finger devices (scripts/merge_fingers.py). The ex
 
 ![Integrator 1 layout](doc/plots/int1_layout.png)
 
+## Bias
+
+The bias cell is drawn by layout/bias.py, 204 x 364 um. xmcore sits between its eight wide
+copies in one row with a dummy at each end, and xrcore lies beside that row. The PMOS mirrors
+(xmmirror1, xmmirror2, xmvbnsrc, xmvcnsrc) share one row of 10 um fingers that reads the same
+from both ends. The rppd resistors are straight PCell segments joined in Metal1, and the
+decoupling MIMs stand in three rows above them. The cell passes the kit's DRC and LVS, and the
+whole-modulator benches simulate its extraction, which adds 1.8 pF of wiring.
+
+The pd input powers the cell down. With pd high every bias line sits at the rail that turns
+its devices off, the dividers are open, and the cell draws 13 nA at tt (1.2 uA of leakage at
+ff_hot). When pd falls, the start-up branch brings the reference up from zero current. The top
+cell has no pd pin, so the modulator ties it low. The block's own bench, bias_startup,
+runs the extracted cell alone with the gate capacitance of both OTAs on its lines.
+
+![Bias layout](doc/plots/bias_layout.png)
+
 ## Results
 
 The figures below come from the `signoff run` of a clean-clone `.ci/run` on 2026-12-23
@@ -119,7 +136,7 @@ sign-off run.
 | Folder | Contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit for each leaf cell, and the wiring levels int1, int2 and modulator |
-| layout | the gdstk script that draws integrator 1 from the kit's PCells, and its picture |
+| layout | the gdstk scripts that draw integrator 1 and bias from the kit's PCells, the drawing helpers they share (draw.py), and the pictures |
 | benches | ngspice decks and the Python scripts that measure their figures |
 | moiremodulator | the Python model of the loop, the measurements (sinc2 mean, sampled swing, settling, slew and time constant, swing at a saturation margin, noise fit, excursion, loop consistency, bit path, comparator trip point), the block decks of the model bench, the netlist tools and the ngspice helpers |
 | sizing | the scripts that write the gm/ID and gate-delay tables |
