@@ -37,7 +37,7 @@ phase 2.
 
 | Cell | Contents |
 |---|---|
-| bias | cascoded beta-multiplier reference with an rppd resistor and a start-up branch; OTA bias and cascode gates; vcm = vdd/2 from an rppd divider, and vcmi one input-pair |Vgs| below a replica of the OTA fold node |
+| bias | cascoded beta-multiplier reference with an rppd resistor and a start-up branch; OTA bias and cascode gates; vcm = vdd/2 from an rppd divider, and vcmi one input-pair |Vgs| below a replica of the OTA fold node; a power-down input pd, tied low in the modulator |
 | clkgen | two-phase non-overlapping clock with delayed phases and complements, and the comparator clock phc |
 | ota1, ota2 | fully differential folded-cascode OTAs with PMOS input pairs |
 | int1_sc, int2_sc | capacitor arrays, switches, DAC drivers (int1_sc) and switched-capacitor common-mode feedback |
@@ -173,3 +173,5 @@ layout/plot.py draws the layout (`make layout-plot`).
 ![Start-up](plots/startup.png)
 
 ![Integrator 1 layout](plots/int1_layout.png)
+
+![Bias layout](plots/bias_layout.png)
