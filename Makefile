@@ -54,7 +54,7 @@ netlists: layout
 	$(PYTHON) scripts/merge_fingers.py build/extracted/bias.spice build/netlists/bias.spice
 
 # OTA headroom over every process, supply and temperature: build/headroom/headroom.md
-headroom:
+headroom: netlists
 	$(PYTHON) scripts/headroom.py
 
 # Shortest benches at the crossings of the specification's ranges: doc/crossings.md
