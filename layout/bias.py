@@ -19,9 +19,10 @@ def device(name, kind, w, l, ng, drain, gate, source):
 
 
 # CONSTANT-GM CORE
-# xmcore and its eight wide copies are units of two 10 um fingers, xmcore in the middle and
-# the copies four on each side, with a dummy at each end.
-CORE = ("n", "20u", "1u", 2)
+# xmcore and its eight wide copies are single 20 um fingers as in the schematic, xmcore in the
+# middle and the copies four on each side, with a dummy at each end. Split into 10 um fingers
+# they raised the core current by 4 % at ff_hot.
+CORE = ("n", "20u", "1u", 1)
 
 
 def core_row():

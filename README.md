@@ -46,7 +46,7 @@ fingers merged back into multi-finger devices (scripts/merge_fingers.py). The ex
 
 ## Bias
 
-The bias cell is drawn by layout/bias.py, 204 x 364 um. xmcore sits between its eight wide
+The bias cell is drawn by layout/bias.py, 204 x 374 um. xmcore sits between its eight wide
 copies in one row with a dummy at each end, and xrcore lies beside that row. The PMOS mirrors
 (xmmirror1, xmmirror2, xmvbnsrc, xmvcnsrc) share one row of 10 um fingers that reads the same
 from both ends. The rppd resistors are straight PCell segments joined in Metal1, and the

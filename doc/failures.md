@@ -270,3 +270,8 @@ Each entry gives what failed, the cause and the fix.
 - Cause: the rppd array stood a fixed 8 um above the transistor rows, but the fifteen tracks under it reach 11.7 um down, so they ran over the pair row's tracks and tap line.
 - Fix: the array's position counts the tracks under it. DRC and LVS are clean.
 
+
+## Core current raised by the finger width of the drawn core
+- What: the first extracted bias ran 4 % more core current than the schematic at ff_hot (7.04 against 6.77 uA), which moved vcn by +6.3 mV, vcmi by -7.7 mV and vbp by -3.2 mV. tt and ss_cold moved by about 1 mV.
+- Cause: xmcore and its copies were drawn as two 10 um fingers each, where the schematic has one 20 um finger. The narrower fingers change the slope of the weak-inversion core, and so its current, most when hot. The schematic with the core split the same way showed the same shift.
+- Fix: the core devices are drawn as single 20 um fingers. The extracted bias now stays within 1.6 mV of the schematic without pd at tt, ss_cold and ff_hot.
