@@ -273,5 +273,5 @@ Each entry gives what failed, the cause and the fix.
 
 ## Core current raised by the finger width of the drawn core
 - What: the first extracted bias ran 4 % more core current than the schematic at ff_hot (7.04 against 6.77 uA), which moved vcn by +6.3 mV, vcmi by -7.7 mV and vbp by -3.2 mV. tt and ss_cold moved by about 1 mV.
-- Cause: xmcore and its copies were drawn as two 10 um fingers each, where the schematic has one 20 um finger. The narrower fingers change the slope of the weak-inversion core, and so its current, most when hot. The schematic with the core split the same way showed the same shift.
+- Cause: xmcore and its copies were drawn as two 10 um fingers each, where the schematic has one 20 um finger. The kit's model sets the constant-gm current of the weak-inversion core differently for narrower fingers, most when hot, as the schematic with the core split the same way showed.
 - Fix: the core devices are drawn as single 20 um fingers. The extracted bias now stays within 1.6 mV of the schematic without pd at tt, ss_cold and ff_hot.
