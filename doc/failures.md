@@ -269,3 +269,18 @@ Each entry gives what failed, the cause and the fix.
 - What: at ff, 1.32 V and 125 C with slow passives, ph1d fell 5.32 ns after ph1 (target 2 to 5 ns) and ph2d rose 20.9 ns after ph2 (target 10 to 20 ns).
 - Cause: both delays are an rppd resistor into a MIM ramp, sensed by an NMOS-heavy inverter whose threshold rises with Vtn. That tracks the process corners, where slow transistors come with slow passives, but adds up at the crossings. At ss, 1.08 V and -40 C with fast passives the same delays were 3.37 and 10.9 ns, a spread of 1.9 against the window's 2.
 - Fix: both resistors shortened (44.5 to 38 um and 88 to 82.5 um), which centres the delays in their windows. clkgen_phases now gives ph1d 3.00 to 4.63 ns and ph2d 10.30 to 19.64 ns over tt, ss_cold, ff_hot and the six crossings.
+
+## Power-down pull-downs leaked into the bias lines at ff_hot
+- What: with pd low, the first power-down switches moved vcm by -1.9 mV, vcmi by -3.7 mV and vcn by -1.6 mV at ff_hot, where tt and ss_cold moved less than 0.6 mV.
+- Cause: each line had an NMOS pull-down of 0.5u by 0.5u, which leaks 19 nA with its gate at vss at ff, 125 C. The lv NMOS leaks least at the shortest channel, where the halo implant raises the threshold: 0.3u by 0.13u leaks 1.4 nA there.
+- Fix: every pull-down is 0.3u by 0.13u. With pd low the lines now stay within 0.7 mV of their values without pd at tt, ss_cold and ff_hot.
+
+## Resistor tracks of the bias layout over the pair row
+- What: the first bias layout shorted x and ncstop to vdd in LVS, and DRC found four Metal2 spacing errors near the tap of the pair row.
+- Cause: the rppd array stood a fixed 8 um above the transistor rows, but the fifteen tracks under it reach 11.7 um down, so they ran over the pair row's tracks and tap line.
+- Fix: the array's position counts the tracks under it. DRC and LVS are clean.
+
+## Core current raised by the finger width of the drawn core
+- What: the first extracted bias ran 4 % more core current than the schematic at ff_hot (7.04 against 6.77 uA), which moved vcn by +6.3 mV, vcmi by -7.7 mV and vbp by -3.2 mV. tt and ss_cold moved by about 1 mV.
+- Cause: xmcore and its copies were drawn as two 10 um fingers each, where the schematic has one 20 um finger. The kit's model sets the constant-gm current of the weak-inversion core differently for narrower fingers, most when hot, as the schematic with the core split the same way showed.
+- Fix: the core devices are drawn as single 20 um fingers. The extracted bias now stays within 1.6 mV of the schematic without pd at tt, ss_cold and ff_hot.
