@@ -3,7 +3,7 @@ CONFIG := signoff/modulator.toml
 CORNER ?= tt
 DCIN ?= 0.1
 
-.PHONY: all convert sine model check test signoff tables bench mismatch layout layout-plot netlists phases headroom crossings records plots clean
+.PHONY: all convert sine model check test signoff tables bench mismatch layout layout-plot netlists phases headroom crossings dcsweep records plots clean
 
 all: convert
 
@@ -60,6 +60,10 @@ phases:
 # OTA headroom over every process, supply and temperature: build/headroom/headroom.md
 headroom: netlists
 	$(PYTHON) scripts/headroom.py
+
+# Whole-modulator DC conversions from -0.9 to +0.9 of full scale at ss_cold and ff_hot: doc/dc_sweep.md
+dcsweep: netlists
+	$(PYTHON) scripts/dc_sweep.py
 
 # Shortest benches at the crossings of the specification's ranges: doc/crossings.md
 crossings: netlists

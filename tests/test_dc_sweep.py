@@ -1,0 +1,54 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+spec = importlib.util.spec_from_file_location("dc_sweep", Path(__file__).resolve().parent.parent / "scripts" / "dc_sweep.py")
+dc_sweep = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(dc_sweep)
+
+
+def result(**changes):
+    base = {"corner": "ss_cold", "level": 0.5, "status": 0, "cpu_minutes": 15.0, "mean_error_pct": 0.03,
+            "d_changes": 0.0, "register_misses": 0.0, "supply_uw": 140.0, "stall_us": None}
+    return {**base, **changes}
+
+
+def test_completed_run_within_the_limit_passes():
+    assert dc_sweep.verdict(result()) == "pass"
+
+
+def test_error_over_the_limit_fails():
+    assert dc_sweep.verdict(result(mean_error_pct=1.2)) == "FAIL"
+
+
+def test_bit_path_faults_fail():
+    assert dc_sweep.verdict(result(d_changes=1.0)) == "FAIL"
+    assert dc_sweep.verdict(result(register_misses=2.0)) == "FAIL"
+
+
+def test_stall_is_reported_with_its_time():
+    assert dc_sweep.verdict(result(stall_us=88.66, mean_error_pct=None)) == "stalled 88.66 us in"
+
+
+def test_missing_figure_is_no_pass():
+    assert dc_sweep.verdict(result(mean_error_pct=None, status=1)) == "no figure (exit 1)"
+
+
+def test_report_counts_every_miss(tmp_path, monkeypatch):
+    monkeypatch.setattr(dc_sweep, "ROOT", tmp_path)
+    (tmp_path / "doc").mkdir()
+    runs = [result(level=-0.9), result(level=0.9, stall_us=30.0, mean_error_pct=None), result(level=0.1, mean_error_pct=2.0)]
+    failed = dc_sweep.report(runs, 6, 600.0, "method=gear")
+    text = (tmp_path / "doc" / "dc_sweep.md").read_text()
+    assert len(failed) == 2
+    assert "1 of 3 runs completed within the limit." in text
+    assert text.index("| ss_cold | -0.9 |") < text.index("| ss_cold | +0.1 |") < text.index("| ss_cold | +0.9 |")
+
+
+def test_options_line_must_exist(tmp_path, monkeypatch):
+    monkeypatch.setattr(dc_sweep, "ROOT", tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "modulator.toml").write_text("[spice]\n")
+    with pytest.raises(SystemExit):
+        dc_sweep.solver_options()
