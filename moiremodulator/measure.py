@@ -325,6 +325,33 @@ def trip_point(levels, bits):
     return float((levels[first - 1] + levels[first]) / 2)
 
 
+# INTEGRATOR OFFSET
+
+def integrator_offset(x1, bits, level=0.0):
+    """Input-referred offset of an integrator clocked with known bits.
+
+    x1[n] is the differential output sampled at the end of phase 1 of cycle n (volts), and
+    bits[n] the bit applied in phase 2 of cycle n, 1 subtracting the reference. level is the
+    input as a fraction of full scale. Each step is fitted as
+    x1[n+1] - x1[n] = a (level - v[n]) + b - leak x1[n], so that a is k1 times full scale.
+    Returns (offset as a fraction of full scale, b / a; k1; leak a cycle).
+    """
+    x1 = np.asarray(x1, dtype=float)
+    signs = bipolar(bits)
+    if x1.ndim != 1 or len(x1) < 5 or len(signs) != len(x1):
+        raise ValueError("x1 and bits must be records of one length, at least five")
+    if not np.all(np.isfinite(x1)) or not math.isfinite(level):
+        raise ValueError("samples hold NaN or infinity")
+    steps = np.diff(x1)
+    terms = np.column_stack([level - signs[:-1], np.ones(len(steps)), -x1[:-1]])
+    if np.linalg.matrix_rank(terms) < 3:
+        raise ValueError("the bits and samples cannot separate the reference, offset and leak")
+    (gain, offset, leak), *_ = np.linalg.lstsq(terms, steps, rcond=None)
+    if gain <= 0:
+        raise ValueError("x1 does not move against the bits")
+    return float(offset / gain), float(gain / FULL_SCALE), float(leak)
+
+
 # INTEGRATOR STEP
 
 def step_dynamics(t, v, t_start, t_end, t_sample):

@@ -422,3 +422,56 @@ def test_trip_point_of_a_ramp(offset):
 def test_trip_point_refuses_a_ramp_without_one_change(bits):
     with pytest.raises(ValueError):
         measure.trip_point(np.array([-2.0, -1.0, 1.0, 2.0]), np.array(bits))
+
+
+# INTEGRATOR OFFSET
+
+def clocked_integrator(bits, offset, k1=1 / 6, leak=3e-4, level=0.0, start=0.0):
+    x1 = [start]
+    for sign in 2 * np.asarray(bits) - 1:
+        x1.append(x1[-1] * (1 - leak) + k1 * measure.FULL_SCALE * (level - sign + offset))
+    return np.array(x1[:-1])
+
+
+PATTERN_BITS = np.array([1] + [0, 0, 1, 1] * 10)
+
+
+@pytest.mark.parametrize("offset", [-3.4e-4, 2e-4, 0.0])
+def test_integrator_offset_recovers_offset_k1_and_leak(offset):
+    x1 = clocked_integrator(PATTERN_BITS, offset)
+    found, k1, leak = measure.integrator_offset(x1, PATTERN_BITS)
+    assert found == pytest.approx(offset, abs=1e-9)
+    assert k1 == pytest.approx(1 / 6, rel=1e-9)
+    assert leak == pytest.approx(3e-4, rel=1e-6)
+
+
+def test_integrator_offset_is_not_fooled_by_leak_towards_a_start():
+    x1 = clocked_integrator(PATTERN_BITS, 1e-4, leak=2e-3, start=0.02)
+    found, _, _ = measure.integrator_offset(x1, PATTERN_BITS)
+    assert found == pytest.approx(1e-4, abs=1e-9)
+
+
+def test_integrator_offset_with_an_input_level():
+    bits = np.array([1, 1, 0, 1] * 10 + [1])
+    x1 = clocked_integrator(bits, -2e-4, level=0.5)
+    found, k1, _ = measure.integrator_offset(x1, bits, level=0.5)
+    assert found == pytest.approx(-2e-4, abs=1e-9)
+    assert k1 == pytest.approx(1 / 6, rel=1e-9)
+
+
+def test_integrator_offset_reads_minus_one_as_zero():
+    x1 = clocked_integrator(PATTERN_BITS, 2e-4)
+    assert measure.integrator_offset(x1, 2 * PATTERN_BITS - 1)[0] == pytest.approx(2e-4, abs=1e-9)
+
+
+@pytest.mark.parametrize("x1, bits", [
+    (np.zeros(8), np.array([1, 0] * 3)),
+    (np.zeros(4), np.array([1, 0, 0, 1])),
+    (np.array([0, 0.1, np.nan, 0.1, 0, 0.1]), np.array([1, 0, 1, 0, 1, 0])),
+    (np.linspace(0, 0.1, 8), np.ones(8, int)),
+    (np.linspace(0, 0.1, 8), np.array([1, 0, 2, 0, 1, 0, 1, 0])),
+    (clocked_integrator(PATTERN_BITS, 0.0), 1 - PATTERN_BITS),
+])
+def test_integrator_offset_refuses_garbled_records(x1, bits):
+    with pytest.raises(ValueError):
+        measure.integrator_offset(x1, bits)

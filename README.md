@@ -83,9 +83,9 @@ Every row of the specification is met at every corner it names, on the figures a
 stretch SNDR of 95 dB is not: the model gives 91.2 to 93.7 dB, because ota1's flicker and
 sampled white noise add about 6 uV to the 3.4 to 4.9 uV of kT/C, and 95 dB needs about 5.3 uV
 in all. The model replay drifts from the transistors by up to 1.5 % of full scale over the 256
-cycles, a steady step of about 0.006 % a cycle that an input-referred offset near 0.2 mV (OTA
-offset and charge injection, which the model leaves out) would explain; the peaks still agree
-within 3.2 %. The CPU time of a whole-modulator run stays above its 10-minute budget, at 18 to
+cycles, a steady step of about 0.006 % a cycle: the extracted integrator 1 has an input-referred
+offset of about -0.18 mV from the ph1 wire coupling into inp (doc/datasheet.md, Offset), which
+the model leaves out; the peaks still agree within 3.2 %. The CPU time of a whole-modulator run stays above its 10-minute budget, at 18 to
 20 CPU-minutes inside the CI run beside seven other runs and 17.0 CPU-minutes for `make convert`
 alone on the machine, and is on signoff/pending.
 

@@ -77,11 +77,47 @@ Every row of the specification is met at every corner it names, on the figures a
 stretch SNDR of 95 dB is not: the model gives 91.2 to 93.7 dB, because ota1's flicker and
 sampled white noise add about 6 uV to the 3.4 to 4.9 uV of kT/C, and 95 dB needs about 5.3 uV
 in all. The model replay drifts from the transistors by up to 1.5 % of full scale over the 256
-cycles, a steady step of about 0.006 % a cycle that an input-referred offset near 0.2 mV (OTA
-offset and charge injection, which the model leaves out) would explain; the peaks still agree
+cycles, a steady step of about 0.006 % a cycle, which is the input-referred offset of the
+extracted integrator 1 (see Offset below) that the model leaves out; the peaks still agree
 within 3.2 %. The CPU time of a whole-modulator run stays above its 10-minute budget, at 18 to
 20 CPU-minutes inside the CI run beside seven other runs and 17.0 CPU-minutes for `make convert`
 alone on the machine, and is on signoff/pending.
+
+## Offset
+
+Every whole-modulator DC conversion on the extracted int1 gives a sinc2 mean about 0.2 mV
+(0.034 % of full scale) below its input. The source is one wire capacitance in the layout of
+integrator 1: the extraction puts 5.40 fF between ph1 and inp, against 0.22 fF between ph1 and
+inn. When ph1 falls, the top plates of Cs1 open while the bottom plates still hang on the input
+pins through the input switches, so the falling edge pulls inp down just as the p half takes its
+sample. The offset is not in the schematic and not in ota1, and chopping ota1 will not remove
+it, because it is made where the input is sampled, ahead of the chopper.
+
+We measure it with the int1_offset bench (`signoff sim signoff/modulator.toml int1_offset
+--corner tt`): integrator 1 with its bias, the clock generator and the real int2 and summer,
+zero differential input, and the bits -1 -1 +1 +1 repeated, so that x1 swings as far up as down.
+It fits the step of the sampled x1 against the bits over 48 cycles after a warm-up of 52, and
+reads the offset as the constant part of the step over k1 times full scale. At tt:
+
+- extracted int1: -182.7 uV (-0.030 % of full scale), -187.4 and -177.9 uV in the two halves
+  of the window, k1 = 0.1660;
+- schematic int1 (`--schematic`): +0.03 uV, k1 = 0.1662.
+
+Variants of the same deck at tt, with the extracted netlist edited in a scratch copy that is not
+kept in the repository, place the source:
+
+- ph1-to-inp and ph1-to-inn set to their mean, 2.81 fF each: +22.2 uV;
+- every wire capacitance of the bottom plates and input pins averaged with its mirror: +18.2 uV;
+- the same for the switched-capacitor nets: -16.7 uV;
+- the same for the virtual grounds (-172.7 uV), for ota1's own nets and outputs (-174.2 uV),
+  for the DAC drives and bits (-178.2 uV) and for the common-mode feedback (-181.8 uV);
+- ideal references in place of the 50 Ohm pins: -182.6 uV.
+
+In the run with the virtual-ground wiring averaged, which still gives -172.7 uV, the virtual
+grounds at the end of phase 2 differ by only 1.6 uV on average over the bits, so ota1 adds
+almost nothing. The offset is far inside the 1 % row, and we give it here as a
+property of the present layout. A redraw that keeps ph1 equally far from inp and inn, or a
+matched dummy coupling on inn, should remove it. We have not run the bench at ss_cold or ff_hot.
 
 ## Model
 
