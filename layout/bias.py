@@ -1,4 +1,3 @@
-import argparse
 import math
 import sys
 from dataclasses import dataclass
@@ -6,8 +5,8 @@ from pathlib import Path
 
 import gdstk
 
-from draw import (METAL1, POLY, TOPMETAL1, TRACK_PITCH, TRUNK_PITCH, Drawing, Row, Unit, Wiring, draw_pcells,
-                  draw_row, draw_wells, draw_wiring, dummy, lay_rows, mos, snap, tap_for, variant, write)
+from draw import (METAL1, POLY, TOPMETAL1, TRACK_PITCH, Drawing, Row, Unit, Wiring, draw_pcells,
+                  draw_row, draw_wells, dummy, lay_rows, main, mos, route_column, snap, tap_for, variant)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -320,22 +319,9 @@ def build(build_folder):
     resistors_top = draw_resistors(drawing, wiring, devices_x, snap(top + 1.0))
     draw_mims(drawing, wiring, devices_x, snap(resistors_top + 3.0))
 
-    # ROUTING COLUMN
-    nets = trunk_order(wiring)
-    right = devices_x - 2.0
-    trunks = {net: snap(right - (len(nets) - 1 - n) * TRUNK_PITCH) for n, net in enumerate(nets)}
-    draw_wiring(drawing, wiring, trunks, 0.0, PORTS)
+    route_column(drawing, wiring, trunk_order(wiring), devices_x, 0.0, PORTS)
     return drawing
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw the bias cell.")
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "bias.gds"))
-    arguments = parser.parse_args()
-    out = Path(arguments.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    write(build(out.parent), out)
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(build, "Draw the bias cell.", ROOT / "build" / "gds" / "bias.gds"))

@@ -1,3 +1,4 @@
+import argparse
 import json
 import os
 import subprocess
@@ -399,3 +400,19 @@ def write(drawing, out):
     library.write_gds(str(out))
     box = drawing.cell.bounding_box()
     print(f"{drawing.cell.name}: {box[1][0] - box[0][0]:.2f} x {box[1][1] - box[0][1]:.2f} um, written to {out}")
+
+
+def route_column(drawing, wiring, nets, devices_x, junction, ports):
+    """One trunk a net left of the devices, the last net nearest them, and the wiring to them."""
+    right = devices_x - 2.0
+    trunks = {net: snap(right - (len(nets) - 1 - n) * TRUNK_PITCH) for n, net in enumerate(nets)}
+    draw_wiring(drawing, wiring, trunks, junction, ports)
+
+
+def main(build, description, default_out):
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--out", default=str(default_out))
+    arguments = parser.parse_args()
+    out = Path(arguments.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    write(build(out.parent), out)

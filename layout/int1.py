@@ -1,10 +1,9 @@
-import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from draw import (METAL5, TOPMETAL1, TRUNK_PITCH, VARIANTS, Drawing, Row, Unit, Wiring, draw_pcells, draw_row, draw_wells,
-                  draw_wiring, dummy, lay_rows, mos, snap, tap_for, units, variant, write)
+from draw import (METAL5, TOPMETAL1, VARIANTS, Drawing, Row, Unit, Wiring, draw_pcells, draw_row, draw_wells,
+                  dummy, lay_rows, main, mos, route_column, snap, tap_for, units, variant)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -307,23 +306,9 @@ def build(build_folder):
     draw_wells(drawing, ROWS)
     draw_array(drawing, wiring, array)
 
-    # ROUTING COLUMN
-    nets = trunk_order(wiring)
-    right = devices_x - 2.0
-    trunks = {net: snap(right - (len(nets) - 1 - n) * TRUNK_PITCH) for n, net in enumerate(nets)}
-    draw_wiring(drawing, wiring, trunks, snap(array.y - 1.5), PORTS)
+    route_column(drawing, wiring, trunk_order(wiring), devices_x, snap(array.y - 1.5), PORTS)
     return drawing
 
 
-
-def main():
-    parser = argparse.ArgumentParser(description="Draw integrator 1 as one cell, int1.")
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "int1.gds"))
-    arguments = parser.parse_args()
-    out = Path(arguments.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    write(build(out.parent), out)
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(build, "Draw integrator 1 as one cell, int1.", ROOT / "build" / "gds" / "int1.gds"))

@@ -228,8 +228,8 @@ def main():
         "temperature and passives that the specification's ranges allow and that the locked corners "
         "do not cover. The crossing corners live only in a configuration generated under build/, which "
         "includes signoff/modulator.toml and adds them, so CI never runs them. Every figure comes from "
-        "`signoff sim` with integrator 1 as its extracted layout and the other blocks as schematics "
-        "(estimated wire loads), with the project's solver options, no mismatch samples, and the "
+        "`signoff sim` with integrator 1 and bias as their extracted layouts and the other blocks as "
+        "schematics (estimated wire loads), with the project's solver options, no mismatch samples, and the "
         "supply and temperature of the crossing. The model rows are the Python model with the block "
         "parameters that its bench measures at the crossing.",
         "",
