@@ -52,3 +52,19 @@ def test_options_line_must_exist(tmp_path, monkeypatch):
     (tmp_path / "signoff" / "modulator.toml").write_text("[spice]\n")
     with pytest.raises(SystemExit):
         dc_sweep.solver_options()
+
+
+def test_cut_sweep_reads_its_finished_runs(tmp_path):
+    folder = tmp_path / "ss_cold_-0.3" / "spec" / "modulator_dc" / "ss_cold_dcin_-0.3"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 0.000157023, timestep = 1e-20\n")
+    (tmp_path / "ss_cold_-0.3.log").write_text("modulator_dc ss_cold dcin=-0.3: ngspice: stalled\n")
+    (tmp_path / "ss_cold_+0.5.log").write_text("modulator_dc ss_cold dcin=0.5: mean=0.5002, mean_error_pct=0.034, "
+                                                "d_changes=0, register_misses=0, supply_uw=141.2\n")
+    progress = "ss_cold -0.3: stalled 157.02 us in, error none %, 26.8 CPU-minutes\n" \
+               "ss_cold +0.5: pass, error 0.034 %, 17.5 CPU-minutes\n"
+    stalled = dc_sweep.read_finished(tmp_path, "ss_cold", -0.3, progress)
+    assert stalled["stall_us"] == pytest.approx(157.023) and stalled["cpu_minutes"] == 26.8
+    done = dc_sweep.read_finished(tmp_path, "ss_cold", 0.5, progress)
+    assert done["mean_error_pct"] == 0.034 and done["supply_uw"] == 141.2 and dc_sweep.verdict(done) == "pass"
+    assert dc_sweep.read_finished(tmp_path, "ff_hot", 0.5, progress) is None
