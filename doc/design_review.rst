@@ -192,3 +192,107 @@ findings were worked through the same way.
      - The summer's reset noise on its top node (kT/C of C0 + C1 + C2 and its wiring) stands
        in for the comparator noise. It is shaped by the loop like the comparator offset.
      - ``model`` (comparator_noise_uvrms)
+
+Modes, logic and run budget
+---------------------------
+
+The plan for the telemetry modes, the first logic and the run budget was read against the
+landed circuit. The parts that these rows concern are not all built yet, and each such row
+stands in signoff/pending under its key until its run exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 18
+     - At ff_hot (125 C, capacitors 10 % low) kT/C of Cs1 is 4.9 uV and ota1's sampled white
+       noise about 4 uV, so chopping alone leaves about 6.4 uV against the 5.3 uV that the
+       stretch SNDR of 95 dB needs.
+     - High
+     - ota1 is chopped, and Cs1 and Ci1 grow together (for example 7 and 42 units a side)
+       with ota1's current scaled to hold the settling time. The chopped noise target is
+       5.0 uV at every corner.
+     - Not built yet: the noise bench with chop high at every corner and the model's stretch
+       row (signoff/pending, ``chopped_noise``).
+   * - 19
+     - A reading requested in the cycle that pd falls starts about 2 us later, while the bias
+       may take up to 20 us to wake. At N = 256 the earliest bits weigh about 0.78 % of full
+       scale each, so the lost cycles move the reading far past 0.1 %.
+     - High
+     - The sequencer holds rst for 32 cycles from pd falling, freezes chop and pd during a
+       conversion and keeps its valid strobes low until the first whole result.
+     - Not built yet: the logic's self-checking bench and the sequenced whole-modulator run,
+       each with a reading requested as pd falls (signoff/pending, ``wake_reading``).
+   * - 20
+     - The locked rows and the mode rows need about 3,000 to 3,650 cycles of whole-modulator
+       simulation. At 17 CPU-minutes a run of 272 cycles that is about 200 CPU-minutes, some
+       100 minutes of CI on a 2-core machine.
+     - High
+     - A table of runs by count, start-up, power-down and wake-up in one bench a corner, the
+       readings of a corner in one run, and a budget of 8 CPU-minutes a run.
+     - ``scripts/signoff-all.sh`` and ``.ci/run`` print the CPU-minutes of the sign-off and
+       of ``make check``; the CPU of one run alone is on signoff/pending (``cpu_whole_run``)
+       until it meets 8 CPU-minutes.
+   * - 21
+     - Integrator 2's offset e2 adds 12 e2 / (N - 1) to an incremental reading, 0.078 % of
+       full scale for 10 mV at N = 256, and the free-running rows never show it.
+     - Medium
+     - ota2's offset from a 30-sample mismatch run enters the incremental budget, and ota2 is
+       chopped with ota1 if its share passes 0.03 %.
+     - Not built yet: the ota2 offset run and a model run of the reading over those offsets
+       (signoff/pending, ``ota2_offset``).
+   * - 22
+     - With the sequencer simulated at tt only, the release of rst against ph2, ph2d and ph1
+       is never exercised slow or fast, and the bridge of the logic puts an ideal edge on rst.
+     - Medium
+     - One sequenced run at every corner, two readings at tt and one elsewhere, with rst
+       through a kit buffer at transistor level.
+     - Not built yet: the incremental rows at every corner (signoff/pending, ``logic_corners``).
+
+Landed modulator, third look
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 23
+     - The drawn integrator's configuration ended SIGNOFF OPEN on a row marked as a tool fault.
+       Its int1_step bench clocked int1 with the schematic clock generator and loaded it with
+       the schematic int2_sc and summer, and signoff holds a row of kind analog on the
+       schematic while any cell of its bench has no layout, as its help says.
+     - Medium
+     - bias is drawn with its own configuration and start-up row. The drawn integrator's
+       int1_step holds int1 and bias only, with phase sources shaped as clkgen_phases measures
+       them at the corner and the next stage as its sampled capacitors behind ideal switches.
+     - SIGNOFF PASS of signoff/integrator1.toml and signoff/bias.toml; ``make phases``
+       regenerates the phase table from clkgen_phases.
+   * - 24
+     - A fresh-clone CI took 220.5 CPU-minutes and, pinned to 2 cores, 116 min 32 s against
+       CI's limit of 120 minutes.
+     - High
+     - Not fixed yet. Recipes that cut a cycle from 549 time points to between 180 and 316
+       stalled at ss_cold and ff_hot, and grouping the clock edges saved 1 %
+       (doc/simulation_cost.md). What is kept: 8 warm-up cycles, 32 cycles of start-up, and
+       the summer C1 fault on a bench of seconds in place of the model bench.
+     - The CPU-minutes printed by ``scripts/signoff-all.sh`` and ``.ci/run``;
+       signoff/pending (``cpu_whole_run``, ``ci_cpu``).
+   * - 25
+     - A whole-modulator DC run at an input that no row names stopped at ss_cold with
+       "timestep too small", so the solver recipe held only at the rows' own inputs.
+     - High
+     - Not fixed yet. The reference pin capacitors now return to their source nodes, which
+       cured two stalls of the faster recipes in short runs, but the landed recipe still stalls
+       at ss_cold at an input that no row names.
+     - ``make dcsweep`` (doc/dc_sweep.md): DC inputs from -0.9 to +0.9 of full scale in
+       steps of 0.2 at ss_cold and ff_hot.

@@ -121,11 +121,13 @@ The tests and the sign-off, which is the command that CI runs:
 
     make check
 
-`make check` runs the unit tests, draws and extracts integrator 1, then runs `signoff run` on
-each configuration in signoff/ side by side, prints the sign-off wall time and signoff/pending.
+`make check` runs the unit tests, draws and extracts integrator 1 and bias, then runs `signoff
+run` on each configuration in signoff/ side by side, and prints the sign-off's wall time and
+CPU-minutes and signoff/pending. `.ci/run` prints the CPU-minutes of the whole `make check` as
+its last line.
 The project needs the `signoff` command installed on the machine, with ngspice, KLayout, Magic,
 netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. `make convert` draws and extracts integrator 1
-first as well, because the benches simulate its extraction. Only a
+and bias first as well, because the benches simulate their extractions. Only a
 last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list, with its reason.
 
@@ -133,7 +135,8 @@ failed is on the pending list, with its reason.
 BENCH=int1_step CORNER=ss_cold` runs one bench at one corner, and `make model CORNER=ss_cold`
 prints the model's block parameters and SNDR at a corner. Longer records, outside CI:
 `make records` (model SNDR against amplitude, DC sweep and overload, doc/records.md),
-`make crossings` (doc/crossings.md), `make headroom` (OTA headroom over process, supply and
+`make crossings` (doc/crossings.md), `make dcsweep` (whole-modulator DC conversions from -0.9 to
++0.9 of full scale at ss_cold and ff_hot, doc/dc_sweep.md), `make headroom` (OTA headroom over process, supply and
 temperature) and `make mismatch` (30-sample comparator offset and integrator-1 step at tt).
 `make plots RUNS=build/signoff/modulator/spec` redraws the datasheet's transistor plots from a
 sign-off run. `make phases` reruns clkgen_phases at the drawn integrator's corners and rewrites
@@ -148,6 +151,6 @@ benches/int1_phases.csv, which any change to the clock generator needs.
 | benches | ngspice decks and the Python scripts that measure their figures |
 | moiremodulator | the Python model of the loop, the measurements (sinc2 mean, sampled swing, settling, slew and time constant, swing at a saturation margin, noise fit, excursion, loop consistency, bit path, comparator trip point), the block decks of the model bench, the netlist tools and the ngspice helpers |
 | sizing | the scripts that write the gm/ID and gate-delay tables |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | datasheet, design review table, failure notes, model records, crossing runs and plots |
+| signoff | the sign-off configurations (modulator, integrator1, bias), the locked limits and the pending list |
+| doc | datasheet, design review table, failure notes, model records, crossing runs, the DC sweep, the simulation-cost record and plots |
 | tests | unit tests of the model, the measurements and the netlist tools, and the planted faults |

@@ -284,3 +284,8 @@ Each entry gives what failed, the cause and the fix.
 - What: the first extracted bias ran 4 % more core current than the schematic at ff_hot (7.04 against 6.77 uA), which moved vcn by +6.3 mV, vcmi by -7.7 mV and vbp by -3.2 mV. tt and ss_cold moved by about 1 mV.
 - Cause: xmcore and its copies were drawn as two 10 um fingers each, where the schematic has one 20 um finger. The kit's model sets the constant-gm current of the weak-inversion core differently for narrower fingers, most when hot, as the schematic with the core split the same way showed.
 - Fix: the core devices are drawn as single 20 um fingers. The extracted bias now stays within 1.6 mV of the schematic without pd at tt, ss_cold and ff_hot.
+
+## Faster solver recipes stalled at the slow corner
+- What: a charge tolerance of 1e-12 C cut a whole-modulator cycle from 549 to about 200 time points and the CPU time by 2.2 to 2.8 times, but full runs stopped with "timestep too small" at ss_cold and ff_hot. With abstol 1e-9 or cshunt 1e-15 added, and with chgtol 1e-13, every finished run of the first sweep inputs at ss_cold stalled as well.
+- Cause: with the looser truncation check a latch chain or a slow inverter switches within one step, and the accepted state overshoots the supply. The stalls came at the same time whatever the Newton iteration limit, and KLU, pivrel, maxord 1 and a run without the register did not remove them.
+- Fix: none kept. The landed recipe stays, and doc/simulation_cost.md records the attempts with their figures. The run's CPU time stays on the pending list.
