@@ -99,12 +99,13 @@ zero differential input, and the bits -1 -1 +1 +1 repeated, so that x1 swings as
 It fits the step of the sampled x1 against the bits over 48 cycles after a warm-up of 52, and
 reads the offset as the constant part of the step over k1 times full scale. At tt:
 
-- extracted int1: -182.7 uV (-0.030 % of full scale), -187.4 and -177.9 uV in the two halves
-  of the window, k1 = 0.1660;
-- schematic int1 (`--schematic`): +0.03 uV, k1 = 0.1662.
+- extracted int1 and bias: -183.6 uV (-0.031 % of full scale), -188.1 and -179.1 uV in the two
+  halves of the window, k1 = 0.1660;
+- extracted int1 with the schematic bias: -182.7 uV;
+- schematic int1 (`--schematic`) with the schematic bias: +0.03 uV, k1 = 0.1662.
 
-Variants of the same deck at tt, with the extracted netlist edited in a scratch copy that is not
-kept in the repository, place the source:
+Variants of the same deck at tt, with the schematic bias and the extracted netlist edited in a
+scratch copy that is not kept in the repository, place the source:
 
 - ph1-to-inp and ph1-to-inn set to their mean, 2.81 fF each: +22.2 uV;
 - every wire capacitance of the bottom plates and input pins averaged with its mirror: +18.2 uV;
