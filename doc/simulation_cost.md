@@ -69,3 +69,12 @@ own steps. Grouping more edges therefore buys little.
 - The summer C1 fault is caught by the loop SQNR of the netlist's capacitor ratios, a bench of
   a few seconds, in place of the 3-minute model bench at each corner.
 - The landed solver recipe, because none of the faster ones held at the inputs of the sweep.
+
+## The landed recipe in the sweep
+
+The landed recipe does not hold at every input either. In `make dcsweep` (doc/dc_sweep.md) five
+of the first six runs at ss_cold completed, with errors of 0.012 to 0.044 % of full scale, and
+the run at -0.3 of full scale stopped with "timestep too small" 157.0 us in, half a nanosecond
+into a falling clock edge. We stopped the sweep there for time, so 14 runs were not made. On that
+one run, a 6 ns step cap and cshunt 1e-15 each went past the stall (to 157.2 us), and the
+landed recipe stopped again at the same point. One run is too few to choose between them.
