@@ -110,6 +110,14 @@ The sign-off of both configurations took 1672 s of wall time on 8 cores with no 
 
 ![Model output spectrum at -3 dBFS](doc/plots/model_spectrum.png)
 
+A clean-clone `.ci/run` of 2026-12-24 on this branch (extracted int1 and bias, mended clock
+generator, 8 warm-up cycles) ended with SIGNOFF PASS on all three configurations and 155 tests
+passed. Its figures stay close to the table above: worst DC mean error 0.044 % (tt, +0.1), x1
+peak 24.9 to 25.7 %, power 221.9 uW, settling 58.0 to 106.1 ns, model replay within 2.8 %, loop
+SQNR of the capacitor ratios 105.7 dB. `make check` took 3797 s and 489.2 CPU-minutes there, far
+over the 100 planned. doc/simulation_cost.md records why the faster solver recipes were dropped,
+and doc/dc_sweep.md the sweep of held-out DC inputs, where one ss_cold run still stalls.
+
 ## Running it
 
 Set-up and the main job, a whole-modulator conversion of a DC input of +0.1 of full scale at
