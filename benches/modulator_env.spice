@@ -10,8 +10,9 @@ rrefp refp_source refp 50
 rrefn refn_source refn 50
 
 * The pin capacitors return to the source nodes, which are AC grounds, so each pin still sees
-* 50 Ohm and 10 nF. Returned to ground they hold 9 nC, and runs stalled on the pin node at
-* switching edges ("timestep too small") where the same runs complete this way.
+* 50 Ohm and 10 nF. Returned to ground they hold 9 nC, and two short runs with a looser charge
+* tolerance stalled on the pin node at switching edges ("timestep too small") that completed
+* this way.
 crefp refp refp_source 10n
 crefn refn refn_source 10n
 
