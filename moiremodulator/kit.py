@@ -58,8 +58,10 @@ def run_ngspice(deck, workdir, name="run", init=None):
     (workdir / f"{name}.sp").write_text(deck)
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not on PATH")
+    # No limit in seconds here: a run is bounded by its count of cycles, and signoff's
+    # minutes for the bench are the one guard in time.
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir,
-                            capture_output=True, text=True, timeout=3600)
+                            capture_output=True, text=True)
     log = result.stdout + result.stderr
     (workdir / f"{name}.log").write_text(log)
     if result.returncode != 0 or "Error" in log or "error:" in log.lower():
