@@ -8,10 +8,11 @@ vground vss 0 0
 vclock clksrc 0 pulse(0 {vdd} 1.5u 1n 1n {tclk/2 - 1n} {tclk})
 rclock clksrc clk 50
 
-xclkgen vdd vss clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phc clkgen
+xclkgen vdd vss clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phc phs clkgen
 
 * SWITCH GATE LOADS
-* Gate charge of int1_sc, int2_sc, summer and comparator at ff_hot, plus 30 fF of routing (10 fF on phc).
+* Gate charge of int1_sc, int2_sc, summer and comparator at ff_hot, plus 30 fF of routing (10 fF on phc
+* and on phs).
 xload1 ph1 vss cparasitic c=105f
 xload2 ph1b vss cparasitic c=40f
 xload3 ph2 vss cparasitic c=125f
@@ -21,10 +22,11 @@ xload6 ph1db vss cparasitic c=90f
 xload7 ph2d vss cparasitic c=65f
 xload8 ph2db vss cparasitic c=55f
 xload9 phc vss cparasitic c=30f
+xload10 phs vss cparasitic c=15f ; the comparator's 0.5/1 strobe inverter and 10 fF of routing
 
 .control
 set num_threads=1
-save vdd clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phc i(vsupply)
+save vdd clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phc phs i(vsupply)
 tran 0.02n 4u 0 0.2n
 
 meas tran supply find v(vdd) at=2u
@@ -57,12 +59,16 @@ meas tran window trig v(ph1) val=$&half td=$&early fall=1 targ v(ph2d) val=$&hal
 meas tran lagc trig v(ph1) val=$&half td=$&early fall=1 targ v(phc) val=$&half td=$&early rise=1
 
 * COMPARATOR CLOCK
-* phc closes one gate delay after ph2 rises, and the comparator then needs about 2 ns to reset before ph2d.
+* phc closes one gate delay after ph2 rises. phs, the StrongARM's strobe, rises with phc and
+* falls one gate delay after ph2d rises, so the reset comes well after the latch gates shut.
 meas tran widthc trig v(phc) val=$&half td=$&early rise=1 targ v(phc) val=$&half td=$&early fall=1
 meas tran closec trig v(ph2) val=$&half td=$&early rise=1 targ v(phc) val=$&half td=$&early fall=1
-meas tran resetc trig v(phc) val=$&half td=$&early fall=1 targ v(ph2d) val=$&half td=$&early rise=1
+meas tran resetc trig v(phc) val=$&half td=$&early fall=1 targ v(phs) val=$&half td=$&early fall=1
+meas tran lags trig v(ph1) val=$&half td=$&early fall=1 targ v(phs) val=$&half td=$&early rise=1
+meas tran resets trig v(ph2d) val=$&half td=$&early rise=1 targ v(phs) val=$&half td=$&early fall=1
 let quiet = late + 40n
 meas tran glitchc max v(phc) from=$&late to=$&quiet
+meas tran glitchs max v(phs) from=$&late to=$&quiet
 
 * EDGES
 let edge = 0
@@ -99,12 +105,15 @@ let edge_ns = 1e9*edge
 let power_uw = -1e6*vdd*current
 let phc_width_ns = 1e9*widthc
 let phc_close_ns = 1e9*closec
-let phc_to_ph2d_ns = 1e9*resetc
+let phc_to_phs_ns = 1e9*resetc
+let phs_lag_ns = 1e9*lags
+let ph2d_to_phs_ns = 1e9*resets
 let phc_glitch_pct = 100*glitchc/vdd
+let phs_glitch_pct = 100*glitchs/vdd
 
 * TIMING TABLE
 let errors = 0
-foreach gapname gap12 gap21 gapb12 gapb21 gapd12 gapd21 lag1r lead2f lagc
+foreach gapname gap12 gap21 gapb12 gapb21 gapd12 gapd21 lag1r lead2f lagc lags resets
   if $gapname <= 0
     let errors = errors + 1
   end
@@ -130,6 +139,9 @@ end
 if glitchc > low
   let errors = errors + 1
 end
+if glitchs > low
+  let errors = errors + 1
+end
 if edge > 1n
   let errors = errors + 1
 end
@@ -146,8 +158,11 @@ echo "edge_ns = $&edge_ns"
 echo "power_uw = $&power_uw"
 echo "phc_width_ns = $&phc_width_ns"
 echo "phc_close_ns = $&phc_close_ns"
-echo "phc_to_ph2d_ns = $&phc_to_ph2d_ns"
+echo "phc_to_phs_ns = $&phc_to_phs_ns"
+echo "phs_lag_ns = $&phs_lag_ns"
+echo "ph2d_to_phs_ns = $&ph2d_to_phs_ns"
 echo "phc_glitch_pct = $&phc_glitch_pct"
+echo "phs_glitch_pct = $&phs_glitch_pct"
 echo "timing_errors = $&errors"
 
 * EDGES AGAINST THE CLOCK

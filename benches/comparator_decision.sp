@@ -46,18 +46,19 @@ rx2p2 x2source2 x2p2 1k
 rx2n2 x2nsource2 x2n2 1k
 
 * CIRCUIT
-xclkgen1 vdd vss clk1 ph1_1 ph1b_1 ph1d_1 ph1db_1 ph2_1 ph2b_1 ph2d_1 ph2db_1 phc1 clkgen
+xclkgen1 vdd vss clk1 ph1_1 ph1b_1 ph1d_1 ph1db_1 ph2_1 ph2b_1 ph2d_1 ph2db_1 phc1 phs1 clkgen
 xsummer1 vdd vss inp1 inn1 x1p1 x1n1 x2p1 x2n1 vcm ph1d_1 ph1db_1 ph2d_1 ph2db_1 yp1 yn1 summer
-xcomparator1 vddc1 vss yp1 yn1 phc1 d1 db1 comparator
+xcomparator1 vddc1 vss yp1 yn1 phc1 phs1 d1 db1 comparator
 xregister1 q1 qb1 clk1 d1 vdd vdd vss sg13g2_dfrbp_1
 
-xclkgen2 vdd vss clk2 ph1_2 ph1b_2 ph1d_2 ph1db_2 ph2_2 ph2b_2 ph2d_2 ph2db_2 phc2 clkgen
+xclkgen2 vdd vss clk2 ph1_2 ph1b_2 ph1d_2 ph1db_2 ph2_2 ph2b_2 ph2d_2 ph2db_2 phc2 phs2 clkgen
 xsummer2 vdd vss inp2 inn2 x1p2 x1n2 x2p2 x2n2 vcm ph1d_2 ph1db_2 ph2d_2 ph2db_2 yp2 yn2 summer
-xcomparator2 vddc2 vss yp2 yn2 phc2 d2 db2 comparator
+xcomparator2 vddc2 vss yp2 yn2 phc2 phs2 d2 db2 comparator
 xregister2 q2 qb2 clk2 d2 vdd vdd vss sg13g2_dfrbp_1
 
 * LOADS
-* The clock generator bench's switch loads less the summer's own gate charge, and routing on phc.
+* The clock generator bench's switch loads less the summer's own gate charge, and routing on phc
+* and phs.
 xload1_1 ph1_1 vss cparasitic c=105f
 xload2_1 ph1b_1 vss cparasitic c=40f
 xload3_1 ph2_1 vss cparasitic c=125f
@@ -67,6 +68,7 @@ xload6_1 ph1db_1 vss cparasitic c=80f
 xload7_1 ph2d_1 vss cparasitic c=47f
 xload8_1 ph2db_1 vss cparasitic c=37f
 xload9_1 phc1 vss cparasitic c=10f
+xload10_1 phs1 vss cparasitic c=10f
 xdac1_1 d1 vss cparasitic c=20f
 xdac2_1 db1 vss cparasitic c=20f
 
@@ -79,6 +81,7 @@ xload6_2 ph1db_2 vss cparasitic c=80f
 xload7_2 ph2d_2 vss cparasitic c=47f
 xload8_2 ph2db_2 vss cparasitic c=37f
 xload9_2 phc2 vss cparasitic c=10f
+xload10_2 phs2 vss cparasitic c=10f
 xdac1_2 d2 vss cparasitic c=20f
 xdac2_2 db2 vss cparasitic c=20f
 

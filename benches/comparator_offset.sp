@@ -28,9 +28,9 @@ rx2p sigp x2p 1k
 rx2n sign x2n 1k
 
 * CIRCUIT
-xclkgen vdd vss clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phc clkgen
+xclkgen vdd vss clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phc phs clkgen
 xsummer vdd vss inp inn x1p x1n x2p x2n vcm ph1d ph1db ph2d ph2db yp yn summer
-xcomparator vdd vss yp yn phc d db comparator
+xcomparator vdd vss yp yn phc phs d db comparator
 
 * LOADS
 xload1 ph1 vss cparasitic c=0.3p

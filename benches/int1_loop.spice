@@ -63,7 +63,7 @@ esense2 sense2 0 vol='v(vbn) + 100*((v(x2p) + v(x2n))/2 - v(vcm))'
 rsense2 sense2 xint2.cmc 1g noisy=0
 xsummer vdd vss inp inn outp outn x2p x2n vcm ph1d ph1db ph2d ph2db yp yn summer
 vphc phc 0 0
-xcomparator vdd vss yp yn phc d_comparator db_comparator comparator
+xcomparator vdd vss yp yn phc phc d_comparator db_comparator comparator
 ryp yp vcm 1g noisy=0
 ryn yn vcm 1g noisy=0
 

@@ -53,7 +53,7 @@ rbitb bitbsrc db 50
 
 * CIRCUIT
 xbias vdd vss vss vbp vbn vcp vcn vcm vcmi bias
-xclkgen vdd vss clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phc clkgen
+xclkgen vdd vss clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phc phs clkgen
 .include cells/int1.spice
 .include cells/int2.spice
 xint1 vdd vss inp inn refp refn d db vbp vbn vcp vcn vcm vcmi ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db x1p x1n int1

@@ -7,10 +7,10 @@ modulator DC conversion
 vinp inp_source 0 pwl(0 0 {tramp} {vdd/2 + 0.3*dcin})
 vinn inn_source 0 pwl(0 0 {tramp} {vdd/2 - 0.3*dcin})
 
-* The script keeps the last 256 cycles. The step cap is 8 ns, because the tt run at -0.5 of full
-* scale stalled with 10 ns once the OTA output stacks changed, and with 7 ns once the comparator
-* got its hold capacitors.
-.tran 1n {tstop} 0 8n
+* The script keeps the last 256 cycles. The step cap of 16 ns only bounds the steps between
+* the clock edges, where the integrators hold; the edges themselves are set by the truncation
+* error.
+.tran 1n {tstop} 0 16n
 
 .control
 set num_threads=1

@@ -39,8 +39,8 @@ vcommon common 0 pwl(0 0 {{tramp}} {{vdd/2}})
 vinp inp_source common sin(0 {amplitude:.6f} {FREQUENCY:g} {{tclock}})
 vinn inn_source common sin(0 {-amplitude:.6f} {FREQUENCY:g} {{tclock}})
 
-* The script keeps the last 256 cycles.
-.tran 1n {{tstop}} 0 10n
+* The script keeps the last 256 cycles. The step cap is that of the DC runs.
+.tran 1n {{tstop}} 0 16n
 
 .control
 set num_threads=1

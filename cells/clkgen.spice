@@ -1,4 +1,4 @@
-.subckt clkgen vdd vss clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phc
+.subckt clkgen vdd vss clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phc phs
 
 * Every phase edge costs the whole-modulator run a burst of small time steps, so the edges
 * switch in few groups: ph1d rises right behind ph1, ph2 about 0.4 ns behind ph1d, and ph2d
@@ -27,15 +27,24 @@ xph1dp ph1d late1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xph1dbn ph1db ph1d vss vss sg13_lv_nmos w=1u l=0.13u ; gate_delay inv 1/2 into 0.05p, 0.6 ns edges into 90 fF at ss_cold
 xph1dbp ph1db ph1d vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* COMPARATOR CLOCK
-* phc is high only from ph1 falling to ph2 rising while clk is low, so the comparator is in
-* reset long before the summer resets on ph2d.
+* COMPARATOR CLOCKS
+* phc opens the comparator's latch gates from ph1 falling to ph2 rising while clk is low, so d
+* is held from ph2 on. phs strobes the StrongARM over the same start and keeps it evaluating
+* until ph2d rises: its reset then falls on the edge where the summer resets, so the reset's
+* kick lands on summing nodes tied to vcm, and the reset's time steps are shared with the
+* ph2d burst rather than spent in a group of their own.
 xphcna phc clk vss vss sg13_lv_nmos w=0.5u l=0.13u ; gate_delay nor2 0.5/2 fo4 0.12 ns at ss_cold, one more series PMOS
 xphcnb phc ph1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xphcnc phc ph2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xphcpa phcstack1 clk vdd vdd sg13_lv_pmos w=2u l=0.13u
 xphcpb phcstack2 ph1 phcstack1 vdd sg13_lv_pmos w=2u l=0.13u
 xphcpc phc ph2 phcstack2 vdd sg13_lv_pmos w=2u l=0.13u
+xphsna phs clk vss vss sg13_lv_nmos w=0.5u l=0.13u ; gate_delay nor2 0.5/2 fo4 0.12 ns at ss_cold, as phc
+xphsnb phs ph1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xphsnc phs ph2d vss vss sg13_lv_nmos w=0.5u l=0.13u
+xphspa phsstack1 clk vdd vdd sg13_lv_pmos w=2u l=0.13u
+xphspb phsstack2 ph1 phsstack1 vdd sg13_lv_pmos w=2u l=0.13u
+xphspc phs ph2d phsstack2 vdd sg13_lv_pmos w=2u l=0.13u
 
 * PHASE 2
 xq2na request2 clk vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -49,12 +58,17 @@ xph2p ph2 ph2b vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * PH2D DELAY
 * ramp2 falls through the resistor as ph2b falls and is refilled at once as ph2 falls, so the
-* sense chain switches back inside the clock edge and not later in phase 1.
-xrs2 ph2b ramp2 vss rppd w=0.5u l=82.5u ; 43 kOhm into 250 fF, centred in the 10 to 20 ns window between slow-cold and fast-hot crossings
+* sense chain switches back inside the clock edge and not later in phase 1. The slow ramp lets
+* the simulator's time step grow to a few ns before the sense inverter turns over; on 2 fF of
+* wire late2 then crossed most of its swing inside one step, and the chain behind it (late2b,
+* ph2d and the DAC drivers) could not be solved from there ("timestep too small"). The MIM
+* capacitor on late2 holds its edge long enough for the step to shrink first.
+xrs2 ph2b ramp2 vss rppd w=0.5u l=79u ; 41 kOhm into 250 fF, with the late2 capacitor centred in the 10 to 20 ns window between slow-cold and fast-hot crossings
 xcs2 ramp2 vss cap_cmim w=12.9u l=12.9u
 xreset2 ramp2 ph2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xs2n late2 ramp2 vss vss sg13_lv_nmos w=4u l=0.3u ; as the ph1d sense, 13.6 to 14.7 ns over the corners
 xs2p late2 ramp2 vdd vdd sg13_lv_pmos w=1u l=0.3u
+xcl2 late2 vss cap_cmim w=3.65u l=3.65u ; 20 fF, so late2 turns over some 0.3 ns rather than in one jump
 xs3n late2b late2 vss vss sg13_lv_nmos w=0.5u l=0.13u ; gate_delay inv 0.5/1 fo4 0.08 ns at ss_cold
 xs3p late2b late2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xd2na ph2d clk vss vss sg13_lv_nmos w=2u l=0.13u ; clk input twice as wide, so ph2d falls ahead of ph2

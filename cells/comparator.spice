@@ -1,12 +1,12 @@
-.subckt comparator vdd vss yp yn phc d db
+.subckt comparator vdd vss yp yn phc phs d db
 
 * EVALUATION CLOCK
-* The StrongARM runs on phc delayed by about 2 ns on its falling edge, so the latch gates
-* below are shut before the reset starts.
-xdelay1n phcb phc vss vss sg13_lv_nmos w=0.5u l=2u ; gate_delay inv 0.5/1 L2 fo1, 0.7 ns fall and 1.9 ns rise
-xdelay1p phcb phc vdd vdd sg13_lv_pmos w=1u l=2u
-xdelay2n phcd phcb vss vss sg13_lv_nmos w=1u l=0.13u ; gate_delay inv 1/2 fo4, drives the tail and the reset gates
-xdelay2p phcd phcb vdd vdd sg13_lv_pmos w=2u l=0.13u
+* The StrongARM runs on phs, which falls with ph2d, long after phc has shut the latch gates
+* below, so its reset needs no delay of its own. Two fast inverters buffer it for the tail.
+xdelay1n phsb phs vss vss sg13_lv_nmos w=0.5u l=0.13u ; gate_delay inv 0.5/1 fo4 0.08 ns at ss_cold
+xdelay1p phsb phs vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdelay2n phcd phsb vss vss sg13_lv_nmos w=1u l=0.13u ; gate_delay inv 1/2 fo4, drives the tail and the reset gates
+xdelay2p phcd phsb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * STRONGARM
 xtail tail phcd vss vss sg13_lv_nmos w=8u l=0.13u ; as wide as the pair, so it takes little of the 0.54 V at ss_cold
@@ -54,7 +54,7 @@ xbp1p bp outp vdd vdd sg13_lv_pmos w=1u l=0.13u
 * LATCH GATES
 * The latch inputs pass a decision only while phc is high. At reset the output that had
 * stayed high dips while the internal nodes precharge, and an open gate let that dip flip
-* the latch. phc shuts the gates before the delayed clock starts the reset.
+* the latch. phc shuts the gates at ph2, some 14 ns before phs starts the reset.
 xbm2na sb bm sm vss sg13_lv_nmos w=1u l=0.13u ; gate_delay nand2 1/1, series pair twice the inverter width
 xbm2nb sm phc vss vss sg13_lv_nmos w=1u l=0.13u
 xbm2pa sb bm vdd vdd sg13_lv_pmos w=1u l=0.13u

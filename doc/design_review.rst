@@ -47,8 +47,10 @@ requirement was eased. A second reading of the plan added the last three rows.
      - High
      - The summer holds y on its floating top node until ph2d and resets on ph2d.
      - ``modulator_dc`` at ss_cold; ``comparator_decision`` (recorded design check, 1 mV at ss_cold).
-       The comparator now also resets on ph2 rising, well before ph2d, because an evaluating
-       comparator lost its decision at the summer reset.
+       An evaluating comparator whose latch gates were still open lost its decision at the
+       summer reset, so the latch gates now shut on ph2 rising (phc), well before ph2d. The
+       StrongARM itself resets on ph2d (phs), behind shut gates, where its reset shares the
+       time steps of the ph2d edge.
    * - 5
      - In .op every capacitor is open, so the loop and noise benches linearise an OTA sitting
        at a rail. The phase-1 hold state crosses near 35 MHz, higher than phase 2.
@@ -296,3 +298,60 @@ Landed modulator, third look
        at ss_cold at an input that no row names.
      - ``make dcsweep`` (doc/dc_sweep.md): DC inputs from -0.9 to +0.9 of full scale in
        steps of 0.2 at ss_cold and ff_hot.
+
+Fourth look
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 26
+     - The cost budget was quoted in CPU-minutes, and CPU per time point moved by 2.3 times
+       between two machines at the same 549 points a cycle.
+     - High
+     - A run's cost is given as accepted points and Newton iterations of a fixed short deck at
+       tt, ss_cold and ff_hot, and CPU only as a ratio against the earlier recipe run side by
+       side in the same batch.
+     - ``scripts/clock_cost.py`` at the three corners, recorded in doc/simulation_cost.md.
+   * - 27
+     - Each drawn block makes every whole-modulator run dearer: the extracted bias cost 11 %
+       more CPU than its schematic at the same points and iterations.
+     - Medium
+     - Each extraction's cost is measured when its block is drawn. No block was drawn in
+       this round.
+     - The cost record of each drawing; the blocks still to draw are on signoff/pending.
+   * - 28
+     - A charge tolerance of 1e-12 C switches the truncation check off on small nodes, and the
+       recipes with it stalled.
+     - Medium
+     - Levers that keep the check: the comparator's reset moved onto the ph2d edge, a
+       capacitor that keeps the ph2d sense node from switching inside one step, and trtol 14
+       with reltol, and so the Newton tolerance, left at 1e-4. Each was measured side by side
+       and the recipe screened on 15 short runs before it was taken.
+     - doc/simulation_cost.md, Fourth round; ``make dcsweep`` (doc/dc_sweep.md).
+   * - 29
+     - The drawn integrator's ph1 wire couples 5.40 fF into inp and 0.22 fF into inn, and every
+       DC conversion on the extraction decodes about 0.2 mV low (int1_offset -183.6 uV at tt).
+     - Medium
+     - Not built yet: ph1 routed at equal distance from inp and inn when integrator 1 is
+       redrawn with its mode switches.
+     - ``int1_offset`` (tt only so far) and the DC runs' mean errors; signoff/pending
+       (``int1_ph1_coupling``).
+   * - 30
+     - The DC sweep stopped after six of its twenty runs, one of them stalled.
+     - Medium
+     - The whole sweep, failures too, with the recipe landed in this round.
+     - ``make dcsweep`` (doc/dc_sweep.md).
+   * - 31
+     - The project's own 3600 s limit on each ngspice run failed a fresh-clone CI on a busier
+       machine.
+     - High
+     - No limit in seconds in the project's code: a run is bounded by its cycles, and signoff's
+       minutes per bench are the one guard in time.
+     - moiremodulator/kit.py runs ngspice without a time-out; the clean-clone ``.ci/run``.

@@ -97,11 +97,16 @@ def report(results, jobs, seconds, options, missing=(), note=""):
 
 
 def solver_options():
+    """The configuration's solver options and the step cap of the DC deck, as the record states them."""
     text = (ROOT / "signoff" / "modulator.toml").read_text()
     found = re.search(r'^options = "(.*)"$', text, re.M)
     if not found:
         raise SystemExit("signoff/modulator.toml: no [spice] options line")
-    return found.group(1)
+    deck = (ROOT / "benches" / "modulator_dc.sp").read_text()
+    cap = re.search(r"^\.tran \S+ \{tstop\} 0 (\S+)$", deck, re.M)
+    if not cap:
+        raise SystemExit("benches/modulator_dc.sp: no '.tran STEP {tstop} 0 CAP' line")
+    return f"{found.group(1)}` with a step cap of `{cap.group(1)}"
 
 
 def main():

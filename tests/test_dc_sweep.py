@@ -54,6 +54,18 @@ def test_options_line_must_exist(tmp_path, monkeypatch):
         dc_sweep.solver_options()
 
 
+def test_options_name_the_step_cap(tmp_path, monkeypatch):
+    monkeypatch.setattr(dc_sweep, "ROOT", tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "signoff" / "modulator.toml").write_text('[spice]\noptions = "method=gear trtol=14"\n')
+    (tmp_path / "benches" / "modulator_dc.sp").write_text("title\n.tran 1n {tstop} 0 16n\n")
+    assert dc_sweep.solver_options() == "method=gear trtol=14` with a step cap of `16n"
+    (tmp_path / "benches" / "modulator_dc.sp").write_text("title\n.tran 1n {tstop}\n")
+    with pytest.raises(SystemExit):
+        dc_sweep.solver_options()
+
+
 def test_cut_sweep_reads_its_finished_runs(tmp_path):
     folder = tmp_path / "ss_cold_-0.3" / "spec" / "modulator_dc" / "ss_cold_dcin_-0.3"
     folder.mkdir(parents=True)

@@ -38,7 +38,7 @@ phase 2.
 | Cell | Contents |
 |---|---|
 | bias | cascoded beta-multiplier reference with an rppd resistor and a start-up branch; OTA bias and cascode gates; vcm = vdd/2 from an rppd divider, and vcmi one input-pair |Vgs| below a replica of the OTA fold node; a power-down input pd, tied low in the modulator |
-| clkgen | two-phase non-overlapping clock with delayed phases and complements, and the comparator clock phc |
+| clkgen | two-phase non-overlapping clock with delayed phases and complements, and the comparator clocks: phc opens the latch gates from ph1 falling to ph2 rising, phs strobes the StrongARM from ph1 falling to ph2d rising |
 | ota1, ota2 | fully differential folded-cascode OTAs with PMOS input pairs |
 | int1_sc, int2_sc | capacitor arrays, switches, DAC drivers (int1_sc) and switched-capacitor common-mode feedback |
 | summer | passive capacitive summer with its reset switches |

@@ -289,3 +289,13 @@ Each entry gives what failed, the cause and the fix.
 - What: a charge tolerance of 1e-12 C cut a whole-modulator cycle from 549 to about 200 time points and the CPU time by 2.2 to 2.8 times, but full runs stopped with "timestep too small" at ss_cold and ff_hot. With abstol 1e-9 or cshunt 1e-15 added, and with chgtol 1e-13, every finished run of the first sweep inputs at ss_cold stalled as well.
 - Cause: with the looser truncation check a latch chain or a slow inverter switches within one step, and the accepted state overshoots the supply. The stalls came at the same time whatever the Newton iteration limit, and KLU, pivrel, maxord 1 and a run without the register did not remove them.
 - Fix: none kept. The landed recipe stays, and doc/simulation_cost.md records the attempts with their figures. The run's CPU time stays on the pending list.
+
+## ph2d edge stalled the run once the truncation check was loosened
+- What: with trtol 28, 40 or 70 in place of 7, short whole-modulator runs stopped with "timestep too small" on the ph2d edge (tt at 35.94 and 25.20 us, ss_cold at 23.25 us).
+- Cause: ph2d is timed by a 14 ns RC ramp sensed by a skewed inverter. Along the ramp the step grew to about 2 ns, and the inverter's output late2, on 2 fF of wire, crossed most of its swing inside one step. The solve of the next step, with late2b, ph2d, the DAC drivers and the reference pins switching at once, failed, and a failed solve with the kit's OSDI models restarts from its own failed iterate (doc/simulation_cost.md), so every smaller step failed too.
+- Fix: a 20 fF MIM capacitor on late2, with the ramp resistor shortened from 82.5 to 79 um to keep ph2d centred in its window. 10 fF was not enough at trtol 70 and ss_cold.
+
+## trtol 70 stalled at the clock edges
+- What: with the late2 capacitor, trtol 70 halved the iterations of a short run at all three corners, but 6 of 15 screening runs stalled, 0 to 0.5 ns after clk rises and 5.7 ns after it as ph1 rises.
+- Cause: the same single failed solve, now on edges with several gates switching in one step.
+- Fix: none for trtol 70. trtol 14 completed all 15 screening runs and is the one taken.

@@ -2,11 +2,15 @@
 
 A whole-modulator run of 256 cycles sets the cost of CI. Device evaluation of the PSP
 transistors takes about 85 % of its CPU time, so the time is set by the number of Newton
-iterations, and those follow the accepted time points. With the landed recipe (gear, reltol
-1e-4, default charge tolerance, 8 ns step cap) a cycle at tt takes 549 accepted points and
-about 1,900 iterations. The points bunch at the clock edges: about 100 from clk falling to ph1d
-falling, 75 from ph2 to ph2d, 70 at ph2d, 70 after clk rises and 60 as ph1 rises. About 120
-points a cycle sit at the step cap between the edge groups.
+iterations, and those follow the time points tried, accepted and rejected. With the earlier
+recipe (gear, reltol 1e-4, default truncation and charge tolerances, 8 ns step cap) a cycle at
+tt took 549 accepted points. The points bunch at the clock edges: about 100 from clk falling to
+ph1d falling, 75 from ph2 to ph2d, 70 at ph2d, 70 after clk rises and 60 as ph1 rises. About
+120 points a cycle sat at the step cap between the edge groups.
+
+The recipe and circuit landed now (section "Fourth round" below) take 387 points a cycle at tt
+and 24 % fewer Newton iterations than the earlier ones. That is still well above the 260 points
+a cycle of the budget, which stays on signoff/pending.
 
 Each figure below comes from `python3 scripts/clock_cost.py`, a modulator_dc deck cut to 4
 warm-up and 24 counted cycles (40.3 us with the supply ramp) at +0.1 of full scale, with the
@@ -70,11 +74,134 @@ own steps. Grouping more edges therefore buys little.
   a few seconds, in place of the 3-minute model bench at each corner.
 - The landed solver recipe, because none of the faster ones held at the inputs of the sweep.
 
-## The landed recipe in the sweep
+## The earlier recipe in the sweep
 
-The landed recipe does not hold at every input either. In `make dcsweep` (doc/dc_sweep.md) five
+The earlier recipe did not hold at every input either. In its `make dcsweep` five
 of the first six runs at ss_cold completed, with errors of 0.012 to 0.044 % of full scale, and
 the run at -0.3 of full scale stopped with "timestep too small" 157.0 us in, half a nanosecond
 into a falling clock edge. We stopped the sweep there for time, so 14 runs were not made. On that
 one run, a 6 ns step cap and cshunt 1e-15 each went past the stall (to 157.2 us), and the
-landed recipe stopped again at the same point. One run is too few to choose between them.
+earlier recipe stopped again at the same point. One run is too few to choose between them.
+
+## Fourth round: edges, truncation tolerance and step cap
+
+The figures of this round come from the same short deck. Points a cycle are those of
+`scripts/clock_cost.py` over its 22 whole cycles; iterations and rejected points are ngspice's
+totals for the whole 40.3 us deck, supply ramp included, so they compare between variants and
+not with a 256-cycle run. Short runs made by hand with other decks (more cycles, other inputs)
+are named as such.
+
+### Comparator reset moved onto ph2d
+
+The StrongARM used to run on phc, which fell as ph2 rose, and reset about 2 ns later through a
+slow inverter of L = 2 um. The reset was a burst of its own, some 60 points a cycle between ph2
+and ph2d, and the slow inverter's gate node alone held the step small for several ns. The
+comparator now has two clocks: phc still opens the latch gates from ph1 falling to ph2 rising,
+and phs, a NOR of clk, ph1 and ph2d in the clock generator, strobes the StrongARM until ph2d
+rises. The reset then lands on the ph2d edge, behind latch gates that shut 14 ns earlier, and a
+pair of fast inverters replaces the slow delay.
+
+| Circuit | Corner | Points a cycle | Iterations | Rejected points |
+|---|---|---|---|---|
+| earlier | tt | 549.4 | 80,228 | 5,428 |
+| earlier | ss_cold | 555.5 | 83,031 | 5,655 |
+| earlier | ff_hot | 536.6 | 78,043 | 5,049 |
+| phs | tt | 526.8 | 76,335 | 4,943 |
+| phs | ss_cold | 539.7 | 80,263 | 5,344 |
+| phs | ff_hot | 513.2 | 74,360 | 4,664 |
+
+The decision now comes about 0.5 ns sooner after clk falls, and comparator_decision at ss_cold
+still gives no wrong decision for 1 mV (d valid 3.3 ns after phc rises, inside phc's 5.5 ns).
+
+### What a stall is
+
+With itl4 raised from 10 to 30 the phs run at tt gave exactly the same points, iterations and
+rejections, so in a normal run no time point needs more than ten Newton iterations and every
+rejected point is rejected by the truncation check. A stall is different: the step is cut by
+eight at every try down to 1e-20 s, and the same stall came at the same time with itl4 at 10
+and at 50. We read why in ngspice's public source (dctran.c and the OSDI load, osdiload.c;
+not compared line by line with the installed ngspice-45): after a failed Newton solve the
+transient loop cuts the step and asks the devices to predict from their own history. Built-in
+models do; a model loaded through OSDI, as the kit's PSP is, is evaluated at the last Newton
+iterate, which after a failure is the failed one. So one failed Newton solve at an edge tends to
+end the run, at any step size. A recipe holds only where no edge is ever entered with a step so
+long that the solve from the last accepted point fails.
+
+In the stalled runs looked at, that edge was one timed by an RC ramp. The ph2d delay is an
+rppd resistor into 250 fF sensed by a skewed inverter: along the 14 ns ramp the step grows to
+about 2 ns, and late2, on 2 fF of wire, crossed most of its swing in one step. The next step
+has to solve late2b, ph2d, ph2db, the DAC drivers and the reference pins at once.
+
+### Truncation tolerance
+
+trtol scales only the truncation check; reltol, and with it the Newton tolerance, stays 1e-4.
+phs circuit, tt unless named:
+
+| trtol | late2 load | Points (accepted) | Iterations | Outcome |
+|---|---|---|---|---|
+| 7 | 2 fF wire | 16,905 | 76,335 | completes |
+| 14 | 2 fF wire | 14,179 | 65,952 | completes |
+| 28 | 2 fF wire | | | stalls 35.94 us in, on the ph2d edge |
+| 40 | 2 fF wire | | | stalls 25.20 us in, on the ph2d edge |
+| 70 | 2 fF wire | 8,890 | 41,340 | completes; ss_cold stalls 23.25 us in on the ph2d edge, ff_hot completes |
+| 70 | 10 fF | | | ss_cold stalls 12.51 us in, on the ph2d edge |
+| 7 | 20 fF | 17,084 | 77,307 | completes |
+| 28 | 20 fF | 12,078 | 57,213 | completes |
+| 70 | 20 fF | 9,312 | 46,415 | completes at tt, ss_cold (48,468 iterations) and ff_hot (47,483) |
+
+A 20 fF MIM capacitor on late2 holds its edge long enough for the truncation check to shrink the
+step before the chain behind it switches; it adds 1.3 % of iterations at trtol 7 and about
+0.6 ns to the ph2d delay, which the ramp resistor gives back (82.5 to 79 um): clkgen_phases
+gives ph2d 10.98 to 19.36 ns after ph2 over tt, ss_cold, ff_hot and the six crossings, against
+10.30 to 19.64 ns before.
+
+Single runs at +0.1 do not show whether a recipe holds. Each candidate was screened with 15
+short runs made by hand (4 warm-up and 40 counted cycles at -0.7, -0.3, +0.1, +0.5 and +0.9 of
+full scale, at tt, ss_cold and ff_hot):
+
+| Candidate | Completed | Stalls |
+|---|---|---|
+| trtol 70, late2 20 fF, 8 ns cap | 9 of 15 | ff_hot at -0.3 and +0.1 (53.99 us) and +0.5 (42.27 us), 0.4 to 0.5 ns after clk rises; ss_cold at -0.3 (23.72 us) as clk rises; ss_cold at -0.7 (26.65 us) and +0.9 (38.37 us) as ph1 rises |
+| trtol 14, late2 20 fF, 16 ns cap | 15 of 15 | none |
+
+With trtol 70 the stalls left the ph2d edge and moved to the clk and ph1 edges, so the late2
+capacitor cured the edge it was made for and no more. trtol 14 was taken.
+
+### Step cap
+
+Between the edges the integrators hold and the step runs at the cap. On the earlier circuit and
+recipe at tt a 16 ns cap cut the accepted points from 17,558 to 15,321 and the iterations from
+80,228 to 75,636, a 32 ns cap to 14,287 and 73,992: a long step needs more Newton iterations, so
+the iterations fall far less than the points. On the stall of the DC sweep (ss_cold, -0.3 of
+full scale, 157.02 us in, repeated by hand in a run of 4 warm-up and 148 counted cycles) the
+16 ns cap completed, and so did the phs circuit with the 8 ns cap. The cap is now 16 ns for the
+DC and sine runs; the start-up bench keeps its own.
+
+### Landed
+
+phs, the late2 capacitor, trtol 14 and a 16 ns cap. The batch below ran the six short runs at
+once on the 8-core machine with nothing else on it, the earlier circuit and recipe from a
+checkout of the last landed commit, so the CPU columns compare:
+
+| Corner | Points a cycle, earlier / now | Iterations, earlier / now | Rejected, earlier / now | CPU s, earlier / now | CPU ratio |
+|---|---|---|---|---|---|
+| tt | 549.4 / 387.0 | 80,228 / 60,999 | 5,428 / 3,984 | 145.4 / 115.3 | 0.79 |
+| ss_cold | 555.5 / 393.4 | 83,031 / 64,209 | 5,655 / 4,351 | 154.0 / 119.4 | 0.78 |
+| ff_hot | 536.6 / 377.6 | 78,043 / 60,075 | 5,049 / 3,683 | 140.0 / 115.8 | 0.83 |
+
+A whole run should then take about 0.8 of the 17 CPU-minutes measured alone for the earlier
+one, some 13 to 14 CPU-minutes, against the 8 of the budget (0.47 of the earlier recipe, about
+260 points a cycle). The budget stays on signoff/pending with these figures.
+
+### The new recipe in the sweep
+
+`make dcsweep` (doc/dc_sweep.md) ran all 20 runs in 52.9 minutes: 19 completed, with errors of
+0.005 to 0.048 % of full scale, no change of d outside its window and no register miss; at the five
+ss_cold inputs that the earlier recipe completed, the errors are within 0.013 % of its own. ff_hot at -0.5 of full
+scale stopped with "timestep too small" 79.89 us in, 19.5 ns after clk fell: on the ph2d edge
+again. A run of the same deck that saved every node showed late2 now followed in steps of 0.36
+to 0.45 ns, and the failed solve came on the step in which late2b, ph2d and the DAC drivers
+switch. With itl4 at 30 and at 100 the run stopped at the same time, so more Newton iterations
+do not rescue that step. The same input with trtol 7 went past the point, once. The late2
+capacitor therefore removed one way into the stall at ph2d and not all of them; the stall stays
+on signoff/pending.
