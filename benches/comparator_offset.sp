@@ -48,9 +48,9 @@ xdac2 db vss cparasitic c=20f
 
 .control
 set num_threads=1
-save phc yp yn d
+save clk phc yp yn d
 run
-wrdata comparator_offset.txt v(phc) v(yp) v(yn) v(d)
+wrdata comparator_offset.txt v(clk) v(phc) v(yp) v(yn) v(d)
 .endc
 
 .end

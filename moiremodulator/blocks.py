@@ -296,9 +296,9 @@ def comparator_deck():
     return deck_circuit("benches/comparator_offset.sp") + """
 .control
 set num_threads=1
-save phc yp yn d
+save clk phc yp yn d
 run
-wrdata comparator_offset.txt v(phc) v(yp) v(yn) v(d)
+wrdata comparator_offset.txt v(clk) v(phc) v(yp) v(yn) v(d)
 .endc
 """
 
@@ -306,11 +306,17 @@ wrdata comparator_offset.txt v(phc) v(yp) v(yn) v(d)
 def comparator_offset(folder, vdd):
     """Trip point of the comparator's ramp run (V at its input) and the number of decisions.
 
-    y is read as the comparator starts to evaluate, and d just before it is reset.
+    y is read as the comparator starts to evaluate, and d just before it is reset. Only
+    evaluations after clk first rises count: while the supply ramps up, before the clock runs,
+    phc can open the latch gates once with the StrongARM still idle, which is no decision.
     """
-    trace = measure.read_wrdata(folder / "comparator_offset.txt", ["phc", "yp", "yn", "d"])
+    trace = measure.read_wrdata(folder / "comparator_offset.txt", ["clk", "phc", "yp", "yn", "d"])
     time = trace["time"]
+    clocked = measure.crossings(time, trace["clk"], vdd / 2, rising=True)
+    if len(clocked) == 0:
+        raise ValueError("the clock never rises")
     starts = measure.crossings(time, trace["phc"], vdd / 2, rising=True)
+    starts = starts[starts > clocked[0]]
     ends = measure.crossings(time, trace["phc"], vdd / 2, rising=False)
     if len(starts) == 0:
         raise ValueError("the comparator never evaluates")

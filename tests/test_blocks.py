@@ -144,3 +144,44 @@ def test_replay_gate_reads_the_rows():
     with pytest.raises(ValueError):
         loop_faults({"no_such_figure": 0})
     assert math.isfinite(clean["x2_step_error_pct"])
+
+
+def comparator_ramp_file(path, clock_runs=True):
+    """A comparator ramp record: one phc pulse during the supply ramp with no decision, then
+    ten clocked decisions of y from -4.5 to +4.5 mV, d high where y is above +1 mV."""
+    time = np.arange(0, 12e-6, 1e-9)
+    clk = np.where(clock_runs & (time > 1.5e-6) & ((time - 1.5e-6) % 1e-6 < 0.5e-6), 1.2, 0.0)
+    phc = np.zeros_like(time)
+    y = np.zeros_like(time)
+    d = np.zeros_like(time)
+    phc[(time > 0.5e-6) & (time < 0.51e-6)] = 1.2
+    y[time < 1.5e-6] = 1e-3
+    for number in range(10):
+        begin = 2.0e-6 + number * 1e-6
+        level = (number - 4.5) * 1e-3
+        y[(time >= begin - 0.5e-6) & (time < begin + 0.5e-6)] = level
+        phc[(time > begin) & (time < begin + 5e-9)] = 1.2
+        d[(time > begin + 2e-9) & (time < begin + 0.9e-6)] = 1.2 if level > 1.0e-3 else 0.0
+    columns = [time, clk, time, phc, time, 0.6 + y / 2, time, 0.6 - y / 2, time, d]
+    np.savetxt(path / "comparator_offset.txt", np.column_stack(columns))
+
+
+def test_comparator_offset_counts_clocked_decisions_only(tmp_path):
+    comparator_ramp_file(tmp_path)
+    offset, count = blocks.comparator_offset(tmp_path, 1.2)
+    assert count == 10
+    assert offset == pytest.approx(1.0e-3)
+
+
+def test_comparator_offset_needs_a_running_clock(tmp_path):
+    comparator_ramp_file(tmp_path, clock_runs=False)
+    with pytest.raises(ValueError):
+        blocks.comparator_offset(tmp_path, 1.2)
+
+
+def test_comparator_offset_refuses_a_record_without_clk(tmp_path):
+    comparator_ramp_file(tmp_path)
+    data = np.loadtxt(tmp_path / "comparator_offset.txt")
+    np.savetxt(tmp_path / "comparator_offset.txt", data[:, 2:])
+    with pytest.raises(ValueError):
+        blocks.comparator_offset(tmp_path, 1.2)
