@@ -331,9 +331,10 @@ Fourth look
        recipes with it stalled.
      - Medium
      - Levers that keep the check: the comparator's reset moved onto the ph2d edge, a
-       capacitor that keeps the ph2d sense node from switching inside one step, and trtol 14
-       with reltol, and so the Newton tolerance, left at 1e-4. Each was measured side by side
-       and the recipe screened on 15 short runs before it was taken.
+       capacitor that keeps the ph2d sense node from switching inside one step, and a 16 ns
+       step cap between the edges, each measured side by side: 8 to 10 % fewer iterations.
+       trtol 14, with reltol and so the Newton tolerance left at 1e-4, took 0.8 of the CPU and
+       completed 15 screening runs, but stalled 2 of 31 whole runs and was dropped.
      - doc/simulation_cost.md, Fourth round; ``make dcsweep`` (doc/dc_sweep.md).
    * - 29
      - The drawn integrator's ph1 wire couples 5.40 fF into inp and 0.22 fF into inn, and every

@@ -70,53 +70,56 @@ runs the extracted cell alone with the gate capacitance of both OTAs on its line
 
 ## Results
 
-The figures below come from the `signoff run` of a clean-clone `.ci/run` on 2026-12-23
-(commit ff0d93e, run folders under build/signoff/modulator/spec). Integrator 1 is its extracted layout in every figure marked "ext". The other blocks
-are schematics with estimated wire loads, and "model" rows are the Python model with block
-parameters measured at the same corner. Every bench uses gear integration with reltol 1e-4,
-0.1 fF and 1 TOhm from every node to ground, and a step cap of 8 ns on the DC runs, 10 ns on the sine runs and 7 ns on start-up.
+The figures below come from the `signoff run` of a clean-clone `.ci/run` on 2026-12-24
+(commit 469dc0d, run folders under build/signoff/modulator/spec). Integrator 1 and bias are
+their extracted layouts in every figure marked "ext". The other blocks are schematics with
+estimated wire loads, and "model" rows are the Python model with block parameters measured at
+the same corner. Every bench uses gear integration with reltol 1e-4 and the default truncation
+tolerance, 0.1 fF and 1 TOhm from every node to ground, and a step cap of 16 ns on the DC and
+sine runs and 7 ns on start-up.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| sinc2 mean error at -0.5 / +0.1 / +0.5 (tt) | 1 % | 0.024 / 0.031 / 0.012 % | | | ext |
-| sinc2 mean error at +0.5 (every corner) | 1 % | 0.012 % | 0.036 % | 0.048 % | ext |
-| sampled x1 peak, -3 dBFS 4 kHz sine | 35 % | 25.6 % | 25.7 % | 25.5 % | ext |
-| x2 step against k2 x1, worst cycle | 2 % | 0.023 % | 0.025 % | 0.024 % | ext |
+| sinc2 mean error at -0.5 / +0.1 / +0.5 (tt) | 1 % | 0.036 / 0.044 / 0.036 % | | | ext |
+| sinc2 mean error at +0.5 (every corner) | 1 % | 0.036 % | 0.024 % | 0.036 % | ext |
+| sampled x1 peak, -3 dBFS 4 kHz sine | 35 % | 25.6 % | 25.7 % | 24.9 % | ext |
+| x2 step against k2 x1, worst cycle | 2 % | 0.024 % | 0.025 % | 0.024 % | ext |
 | decisions against sign(u + 12 x1 + 24 x2) | 0 wrong | 0 | 0 | 0 | ext |
 | d changes outside the comparator window, register misses | 0 | 0, 0 | 0, 0 | 0, 0 | ext |
-| supply-pin power (tt, +0.1) | 300 uW | 222.1 uW | | | ext |
-| integrator 1 settling to 0.1 % | 200 ns | 74.3 ns | 106.1 ns | 57.9 ns | ext |
-| integrator 1 phase margin, differential / common mode | 60 deg | 74.1 / 91.1 | 74.4 / 90.7 | 72.6 / 90.8 | ext |
+| supply-pin power (tt, +0.1) | 300 uW | 221.9 uW | | | ext |
+| integrator 1 settling to 0.1 % | 200 ns | 74.3 ns | 106.2 ns | 58.1 ns | ext |
+| integrator 1 phase margin, differential / common mode | 60 deg | 74.1 / 91.3 | 74.4 / 90.9 | 72.6 / 90.8 | ext |
 | integrator 2 phase margin, differential / common mode | 60 deg | 81.8 / 77.6 | 88.5 / 78.2 | 79.7 / 75.5 | schematic |
-| reference start-up | 20 us | 0.23 us | 0.26 us | 0.76 us | ext |
-| output common mode after start-up | 30 mV | 14.8 mV | 14.3 mV | 6.1 mV | ext |
+| reference start-up | 20 us | 0.24 us | 0.30 us | 0.34 us | ext |
+| output common mode after start-up | 30 mV | 15.3 mV | 14.7 mV | 6.5 mV | ext |
 | in-band input-referred noise (estimate) | 10 uVrms | 7.48 | 6.57 | 8.73 | schematic |
 | ota1 offset, mean +-3 sigma of 30 samples | reported | -0.75 to +0.67 mV | | | schematic |
-| SNDR at -3 dBFS | 86 dB | 92.5 dB | 93.7 dB | 91.2 dB | model |
-| SNDR at -3 dBFS, stretch | 95 dB | 92.5 dB | 93.7 dB | 91.2 dB | model (unmet) |
-| model replay against transistors on the x1 peak | 10 % | 2.60 % | 2.48 % | 3.21 % | model and ext |
+| SNDR at -3 dBFS | 86 dB | 92.6 dB | 93.7 dB | 91.2 dB | model |
+| SNDR at -3 dBFS, stretch | 95 dB | 92.6 dB | 93.7 dB | 91.2 dB | model (unmet) |
+| model replay against transistors on the x1 peak | 10 % | 2.97 % | 2.83 % | 1.46 % | model and ext |
 
 Every row of the specification is met at every corner it names, on the figures above. The
 stretch SNDR of 95 dB is not: the model gives 91.2 to 93.7 dB, because ota1's flicker and
 sampled white noise add about 6 uV to the 3.4 to 4.9 uV of kT/C, and 95 dB needs about 5.3 uV
-in all. The model replay drifts from the transistors by up to 1.5 % of full scale over the 256
+in all. The model replay drifts from the transistors by up to 1.6 % of full scale over the 256
 cycles, a steady step of about 0.006 % a cycle: the extracted integrator 1 has an input-referred
 offset of about -0.18 mV from the ph1 wire coupling into inp (doc/datasheet.md, Offset), which
-the model leaves out; the peaks still agree within 3.2 %. The CPU time of a whole-modulator run stays above its 10-minute budget, at 18 to
-20 CPU-minutes inside the CI run beside seven other runs and 17.0 CPU-minutes for `make convert`
-alone on the machine, and is on signoff/pending.
+the model leaves out; the peaks still agree within 3.0 %.
 
-The sign-off of both configurations took 1672 s of wall time on 8 cores with no other simulation on the machine (the whole `.ci/run` 28.3 minutes), and signoff/modulator.toml ended with SIGNOFF PASS. signoff/integrator1.toml ended with SIGNOFF OPEN on its one 'tool:' row; that row now waits for the drawn bias instead (see Integrator 1).
+That clean-clone `.ci/run` ended with SIGNOFF PASS on all three configurations and 159 tests
+passed. `make check` took 2538 s of wall time and 236.8 CPU-minutes on 8 cores, against the 100
+CPU-minutes planned (signoff/pending, `ci_cpu`); the crossing runs of doc/crossings.md and three
+short cost runs shared the machine with it. Against the clean-clone run of the earlier circuit
+and recipe the figures moved by at most 0.024 % of full scale in DC error, 0.6 % of full scale
+in x1 peak, 0.2 % in power and 0.2 ns in settling.
+
+A whole-modulator run costs about 0.9 of the earlier 17 CPU-minutes alone (8 to 10 % fewer
+Newton iterations at tt, ss_cold and ff_hot), against the 8 of the budget: doc/simulation_cost.md
+records every lever measured, the looser truncation tolerance that stalled, and why a failed
+solve ends a run. The DC sweep of held-out inputs on record (doc/dc_sweep.md) was made with that
+looser tolerance, not with the landed recipe; both stay on signoff/pending.
 
 ![Model output spectrum at -3 dBFS](doc/plots/model_spectrum.png)
-
-A clean-clone `.ci/run` of 2026-12-24 on this branch (extracted int1 and bias, mended clock
-generator, 8 warm-up cycles) ended with SIGNOFF PASS on all three configurations and 155 tests
-passed. Its figures stay close to the table above: worst DC mean error 0.044 % (tt, +0.1), x1
-peak 24.9 to 25.7 %, power 221.9 uW, settling 58.0 to 106.1 ns, model replay within 2.8 %, loop
-SQNR of the capacitor ratios 105.7 dB. `make check` took 3797 s and 489.2 CPU-minutes there, far
-over the 100 planned. doc/simulation_cost.md records why the faster solver recipes were dropped,
-and doc/dc_sweep.md the sweep of held-out DC inputs, where one ss_cold run still stalls.
 
 ## Running it
 

@@ -6,7 +6,7 @@ Each block's shortest bench was run once, outside CI, at the crossings of proces
 
 Rows of the specification are taken from the locked limits. Benches without a row are held to the targets that the architecture states for them, and figures without a bound are listed for reference.
 
-The runs took 70.7 minutes of wall time and 142.6 CPU-minutes on 2 cores of a machine shared with other simulations.
+The runs took 36.8 minutes of wall time and 90.7 CPU-minutes on 3 cores of a machine shared with other simulations.
 
 Every figure met its limit.
 
@@ -16,33 +16,29 @@ ss, 1.32 V, -40 C, res and cap wcs (corner x_ss_cold_high).
 
 | Block | Bench | Figure | Value | Limit | Source of the limit | Status |
 |---|---|---|---|---|---|---|
-| clkgen | clkgen_phases | nonoverlap_ns | 3.525 | >= 0 | Architecture, Timing | pass |
-| clkgen | clkgen_phases | ph1d_to_ph2_ns | 0.4583 | | | |
-| clkgen | clkgen_phases | ph2d_to_ph1_ns | 4.702 | | | |
-| clkgen | clkgen_phases | ph1d_fall_lag_ns | 3.681 | 2 to 5 | Architecture, Timing | pass |
-| clkgen | clkgen_phases | ph1d_rise_lag_ns | 0.356 | | | |
-| clkgen | clkgen_phases | ph2d_rise_lag_ns | 15.02 | 10 to 20 | Architecture, Timing | pass |
-| clkgen | clkgen_phases | ph2d_fall_lead_ns | 0.554 | | | |
-| clkgen | clkgen_phases | ph1_to_ph2d_ns | 19.57 | | | |
-| clkgen | clkgen_phases | phc_lag_ns | 0.3137 | | | |
+| clkgen | clkgen_phases | nonoverlap_ns | 3.522 | >= 0 | Architecture, Timing | pass |
+| clkgen | clkgen_phases | ph1d_to_ph2_ns | 0.4592 | | | |
+| clkgen | clkgen_phases | ph2d_to_ph1_ns | 4.699 | | | |
+| clkgen | clkgen_phases | ph1d_fall_lag_ns | 3.682 | 2 to 5 | Architecture, Timing | pass |
+| clkgen | clkgen_phases | ph1d_rise_lag_ns | 0.3524 | | | |
+| clkgen | clkgen_phases | ph2d_rise_lag_ns | 15.12 | 10 to 20 | Architecture, Timing | pass |
 | comparator | comparator_decision | bit_errors | 0 | <= 0 | Architecture, Timing | pass |
-| comparator | comparator_decision | decision_ns | 1.165 | | | |
-| comparator | comparator_decision | d_valid_ns | 1.979 | <= 30 | Architecture, Timing | pass |
-| comparator | comparator_decision | y_in_mv | 0.8839 | | | |
-| comparator | comparator_decision | phc_ns | 4.54 | | | |
-| comparator | comparator_decision | comparator_uw | 0.2523 | | | |
-| comparator | comparator_decision | decision_ns against ph1 to ph2d / 3 | 1.165 | <= 6.522 | Architecture, Timing | pass |
+| comparator | comparator_decision | decision_ns | 0.729 | | | |
+| comparator | comparator_decision | d_valid_ns | 1.443 | <= 30 | Architecture, Timing | pass |
+| comparator | comparator_decision | y_in_mv | 0.8833 | | | |
+| comparator | comparator_decision | phc_ns | 4.554 | | | |
+| comparator | comparator_decision | comparator_uw | 0.2464 | | | |
 | ota1, int1_sc | int1_loop | phase_margin_deg | 75.04 | >= 60 | specification, int1_phase_margin | pass |
 | ota1, int1_sc | int1_loop | cm_phase_margin_deg | 90.36 | >= 60 | specification, int1_cm_phase_margin | pass |
 | ota1, int1_sc | int1_step | settle_ns | 103.8 | <= 200 | specification, int1_settling | pass |
 | ota1, int1_sc | int1_step | excursion_mv | 446.6 | | | |
-| ota1, int1_sc | int1_step | headroom_mv | -78.8 | | | |
+| ota1, int1_sc | int1_step | headroom_mv | -83.52 | | | |
 | ota2, int2_sc | int2_loop | phase_margin_deg | 83.04 | >= 60 | specification, int2_phase_margin | pass |
 | ota2, int2_sc | int2_loop | cm_phase_margin_deg | 78.11 | >= 60 | specification, int2_cm_phase_margin | pass |
 | bias | startup | bias_ramp_us | 0 | | | |
 | bias | startup | bias_warm_us | 0.2432 | | | |
 | bias | startup | bias_us | 0.2432 | <= 20 | specification, startup_bias | pass |
-| bias | startup | cm_error_mv | 15.66 | <= 30 | specification, startup_cm | pass |
+| bias | startup | cm_error_mv | 15.72 | <= 30 | specification, startup_cm | pass |
 | bias, ota1, ota2 | ota_headroom | ota1_margin_mv | 129.7 | >= 50 | Architecture, Blocks | pass |
 | bias, ota1, ota2 | ota_headroom | ota2_margin_mv | 131.7 | >= 50 | Architecture, Blocks | pass |
 | bias, ota1, ota2 | ota_headroom | vcmi_mv | 329.6 | | | |
@@ -53,18 +49,18 @@ ss, 1.32 V, -40 C, res and cap wcs (corner x_ss_cold_high).
 | ota1, int1_sc | noise | ota_sampled_uvrms | 3.459 | | | |
 | ota1, int1_sc | noise | inband_uvrms | 6.504 | <= 10 | specification, noise | pass |
 | whole loop, model | model | ota1_swing_pct | 86.27 | | | |
-| whole loop, model | model | ota1_slew_v_per_us | 22.13 | | | |
-| whole loop, model | model | ota1_tau_ns | 5.434 | | | |
-| whole loop, model | model | int1_window_ns | 469.2 | | | |
+| whole loop, model | model | ota1_slew_v_per_us | 22.06 | | | |
+| whole loop, model | model | ota1_tau_ns | 5.454 | | | |
+| whole loop, model | model | int1_window_ns | 469.1 | | | |
 | whole loop, model | model | ota2_swing_pct | 86.29 | | | |
-| whole loop, model | model | ota2_slew_v_per_us | 14.19 | | | |
-| whole loop, model | model | ota2_tau_ns | 8.012 | | | |
-| whole loop, model | model | int2_window_ns | 469.4 | | | |
+| whole loop, model | model | ota2_slew_v_per_us | 14.18 | | | |
+| whole loop, model | model | ota2_tau_ns | 7.995 | | | |
+| whole loop, model | model | int2_window_ns | 469.3 | | | |
 | whole loop, model | model | ota1_sampled_uvrms | 3.448 | | | |
-| whole loop, model | model | comparator_offset_mv | 0.2056 | | | |
+| whole loop, model | model | comparator_offset_mv | -0.215 | | | |
 | whole loop, model | model | comparator_noise_uvrms | 78.36 | | | |
-| whole loop, model | model | model_x1_peak_pct | 30.67 | | | |
-| whole loop, model | model | sndr_db | 93.77 | >= 86 | specification, sndr | pass |
+| whole loop, model | model | model_x1_peak_pct | 30.38 | | | |
+| whole loop, model | model | sndr_db | 93.75 | >= 86 | specification, sndr | pass |
 
 ## Fast and hot at low supply
 
@@ -72,33 +68,29 @@ ff, 1.08 V, 125 C, res and cap bcs (corner x_ff_hot_low).
 
 | Block | Bench | Figure | Value | Limit | Source of the limit | Status |
 |---|---|---|---|---|---|---|
-| clkgen | clkgen_phases | nonoverlap_ns | 2.407 | >= 0 | Architecture, Timing | pass |
-| clkgen | clkgen_phases | ph1d_to_ph2_ns | 0.3421 | | | |
-| clkgen | clkgen_phases | ph2d_to_ph1_ns | 3.054 | | | |
-| clkgen | clkgen_phases | ph1d_fall_lag_ns | 3.46 | 2 to 5 | Architecture, Timing | pass |
-| clkgen | clkgen_phases | ph1d_rise_lag_ns | 0.2747 | | | |
-| clkgen | clkgen_phases | ph2d_rise_lag_ns | 13.51 | 10 to 20 | Architecture, Timing | pass |
-| clkgen | clkgen_phases | ph2d_fall_lead_ns | 0.4878 | | | |
-| clkgen | clkgen_phases | ph1_to_ph2d_ns | 17.77 | | | |
-| clkgen | clkgen_phases | phc_lag_ns | 0.2469 | | | |
+| clkgen | clkgen_phases | nonoverlap_ns | 2.41 | >= 0 | Architecture, Timing | pass |
+| clkgen | clkgen_phases | ph1d_to_ph2_ns | 0.3429 | | | |
+| clkgen | clkgen_phases | ph2d_to_ph1_ns | 3.05 | | | |
+| clkgen | clkgen_phases | ph1d_fall_lag_ns | 3.463 | 2 to 5 | Architecture, Timing | pass |
+| clkgen | clkgen_phases | ph1d_rise_lag_ns | 0.2709 | | | |
+| clkgen | clkgen_phases | ph2d_rise_lag_ns | 13.52 | 10 to 20 | Architecture, Timing | pass |
 | comparator | comparator_decision | bit_errors | 0 | <= 0 | Architecture, Timing | pass |
-| comparator | comparator_decision | decision_ns | 1.403 | | | |
-| comparator | comparator_decision | d_valid_ns | 2.118 | <= 30 | Architecture, Timing | pass |
-| comparator | comparator_decision | y_in_mv | 0.8807 | | | |
-| comparator | comparator_decision | phc_ns | 4.273 | | | |
-| comparator | comparator_decision | comparator_uw | 0.4273 | | | |
-| comparator | comparator_decision | decision_ns against ph1 to ph2d / 3 | 1.403 | <= 5.923 | Architecture, Timing | pass |
+| comparator | comparator_decision | decision_ns | 0.643 | | | |
+| comparator | comparator_decision | d_valid_ns | 1.247 | <= 30 | Architecture, Timing | pass |
+| comparator | comparator_decision | y_in_mv | 0.88 | | | |
+| comparator | comparator_decision | phc_ns | 4.284 | | | |
+| comparator | comparator_decision | comparator_uw | 0.393 | | | |
 | ota1, int1_sc | int1_loop | phase_margin_deg | 73.23 | >= 60 | specification, int1_phase_margin | pass |
 | ota1, int1_sc | int1_loop | cm_phase_margin_deg | 91.8 | >= 60 | specification, int1_cm_phase_margin | pass |
-| ota1, int1_sc | int1_step | settle_ns | 61.27 | <= 200 | specification, int1_settling | pass |
+| ota1, int1_sc | int1_step | settle_ns | 61.3 | <= 200 | specification, int1_settling | pass |
 | ota1, int1_sc | int1_step | excursion_mv | 378.5 | | | |
-| ota1, int1_sc | int1_step | headroom_mv | -140.3 | | | |
+| ota1, int1_sc | int1_step | headroom_mv | -140.7 | | | |
 | ota2, int2_sc | int2_loop | phase_margin_deg | 80.22 | >= 60 | specification, int2_phase_margin | pass |
 | ota2, int2_sc | int2_loop | cm_phase_margin_deg | 75.5 | >= 60 | specification, int2_cm_phase_margin | pass |
 | bias | startup | bias_ramp_us | 0 | | | |
 | bias | startup | bias_warm_us | 0.1686 | | | |
 | bias | startup | bias_us | 0.1686 | <= 20 | specification, startup_bias | pass |
-| bias | startup | cm_error_mv | 7.536 | <= 30 | specification, startup_cm | pass |
+| bias | startup | cm_error_mv | 7.544 | <= 30 | specification, startup_cm | pass |
 | bias, ota1, ota2 | ota_headroom | ota1_margin_mv | 60.56 | >= 50 | Architecture, Blocks | pass |
 | bias, ota1, ota2 | ota_headroom | ota2_margin_mv | 60.96 | >= 50 | Architecture, Blocks | pass |
 | bias, ota1, ota2 | ota_headroom | vcmi_mv | 346.1 | | | |
@@ -110,11 +102,11 @@ ff, 1.08 V, 125 C, res and cap bcs (corner x_ff_hot_low).
 | ota1, int1_sc | noise | inband_uvrms | 8.788 | <= 10 | specification, noise | pass |
 | whole loop, model | model | ota1_swing_pct | 34.15 | | | |
 | whole loop, model | model | ota1_slew_v_per_us | 18.8 | | | |
-| whole loop, model | model | ota1_tau_ns | 4.48 | | | |
-| whole loop, model | model | int1_window_ns | 470.9 | | | |
+| whole loop, model | model | ota1_tau_ns | 4.482 | | | |
+| whole loop, model | model | int1_window_ns | 470.8 | | | |
 | whole loop, model | model | ota2_swing_pct | 34.14 | | | |
-| whole loop, model | model | ota2_slew_v_per_us | 24.31 | | | |
-| whole loop, model | model | ota2_tau_ns | 6.451 | | | |
+| whole loop, model | model | ota2_slew_v_per_us | 24.3 | | | |
+| whole loop, model | model | ota2_tau_ns | 6.467 | | | |
 | whole loop, model | model | int2_window_ns | 471.2 | | | |
 | whole loop, model | model | ota1_sampled_uvrms | 4.803 | | | |
 | whole loop, model | model | comparator_offset_mv | 0.2049 | | | |
@@ -128,33 +120,29 @@ sf, 1.08 V, 125 C, res and cap typ (corner x_sf_hot_low).
 
 | Block | Bench | Figure | Value | Limit | Source of the limit | Status |
 |---|---|---|---|---|---|---|
-| clkgen | clkgen_phases | nonoverlap_ns | 3.307 | >= 0 | Architecture, Timing | pass |
-| clkgen | clkgen_phases | ph1d_to_ph2_ns | 0.4757 | | | |
-| clkgen | clkgen_phases | ph2d_to_ph1_ns | 4.25 | | | |
-| clkgen | clkgen_phases | ph1d_fall_lag_ns | 3.805 | 2 to 5 | Architecture, Timing | pass |
-| clkgen | clkgen_phases | ph1d_rise_lag_ns | 0.3812 | | | |
-| clkgen | clkgen_phases | ph2d_rise_lag_ns | 14.61 | 10 to 20 | Architecture, Timing | pass |
-| clkgen | clkgen_phases | ph2d_fall_lead_ns | 0.6808 | | | |
-| clkgen | clkgen_phases | ph1_to_ph2d_ns | 19.47 | | | |
-| clkgen | clkgen_phases | phc_lag_ns | 0.3248 | | | |
+| clkgen | clkgen_phases | nonoverlap_ns | 3.308 | >= 0 | Architecture, Timing | pass |
+| clkgen | clkgen_phases | ph1d_to_ph2_ns | 0.4733 | | | |
+| clkgen | clkgen_phases | ph2d_to_ph1_ns | 4.246 | | | |
+| clkgen | clkgen_phases | ph1d_fall_lag_ns | 3.808 | 2 to 5 | Architecture, Timing | pass |
+| clkgen | clkgen_phases | ph1d_rise_lag_ns | 0.3769 | | | |
+| clkgen | clkgen_phases | ph2d_rise_lag_ns | 14.79 | 10 to 20 | Architecture, Timing | pass |
 | comparator | comparator_decision | bit_errors | 0 | <= 0 | Architecture, Timing | pass |
-| comparator | comparator_decision | decision_ns | 1.733 | | | |
-| comparator | comparator_decision | d_valid_ns | 2.634 | <= 30 | Architecture, Timing | pass |
-| comparator | comparator_decision | y_in_mv | 0.8824 | | | |
-| comparator | comparator_decision | phc_ns | 4.919 | | | |
-| comparator | comparator_decision | comparator_uw | 0.2533 | | | |
-| comparator | comparator_decision | decision_ns against ph1 to ph2d / 3 | 1.733 | <= 6.489 | Architecture, Timing | pass |
+| comparator | comparator_decision | decision_ns | 0.88 | | | |
+| comparator | comparator_decision | d_valid_ns | 1.655 | <= 30 | Architecture, Timing | pass |
+| comparator | comparator_decision | y_in_mv | 0.8819 | | | |
+| comparator | comparator_decision | phc_ns | 4.923 | | | |
+| comparator | comparator_decision | comparator_uw | 0.2397 | | | |
 | ota1, int1_sc | int1_loop | phase_margin_deg | 74.27 | >= 60 | specification, int1_phase_margin | pass |
 | ota1, int1_sc | int1_loop | cm_phase_margin_deg | 92.39 | >= 60 | specification, int1_cm_phase_margin | pass |
 | ota1, int1_sc | int1_step | settle_ns | 68.11 | <= 200 | specification, int1_settling | pass |
 | ota1, int1_sc | int1_step | excursion_mv | 396.6 | | | |
-| ota1, int1_sc | int1_step | headroom_mv | -141.9 | | | |
+| ota1, int1_sc | int1_step | headroom_mv | -138.2 | | | |
 | ota2, int2_sc | int2_loop | phase_margin_deg | 81.75 | >= 60 | specification, int2_phase_margin | pass |
 | ota2, int2_sc | int2_loop | cm_phase_margin_deg | 76.4 | >= 60 | specification, int2_cm_phase_margin | pass |
 | bias | startup | bias_ramp_us | 0 | | | |
 | bias | startup | bias_warm_us | 0.2203 | | | |
 | bias | startup | bias_us | 0.2203 | <= 20 | specification, startup_bias | pass |
-| bias | startup | cm_error_mv | 14.84 | <= 30 | specification, startup_cm | pass |
+| bias | startup | cm_error_mv | 14.87 | <= 30 | specification, startup_cm | pass |
 | bias, ota1, ota2 | ota_headroom | ota1_margin_mv | 60.69 | >= 50 | Architecture, Blocks | pass |
 | bias, ota1, ota2 | ota_headroom | ota2_margin_mv | 62.68 | >= 50 | Architecture, Blocks | pass |
 | bias, ota1, ota2 | ota_headroom | vcmi_mv | 318.1 | | | |
@@ -165,18 +153,18 @@ sf, 1.08 V, 125 C, res and cap typ (corner x_sf_hot_low).
 | ota1, int1_sc | noise | ota_sampled_uvrms | 4.761 | | | |
 | ota1, int1_sc | noise | inband_uvrms | 8.718 | <= 10 | specification, noise | pass |
 | whole loop, model | model | ota1_swing_pct | 33.61 | | | |
-| whole loop, model | model | ota1_slew_v_per_us | 17.56 | | | |
-| whole loop, model | model | ota1_tau_ns | 5.142 | | | |
-| whole loop, model | model | int1_window_ns | 469.4 | | | |
+| whole loop, model | model | ota1_slew_v_per_us | 17.57 | | | |
+| whole loop, model | model | ota1_tau_ns | 5.144 | | | |
+| whole loop, model | model | int1_window_ns | 469.2 | | | |
 | whole loop, model | model | ota2_swing_pct | 33.62 | | | |
-| whole loop, model | model | ota2_slew_v_per_us | 22.21 | | | |
-| whole loop, model | model | ota2_tau_ns | 7.335 | | | |
-| whole loop, model | model | int2_window_ns | 469.8 | | | |
+| whole loop, model | model | ota2_slew_v_per_us | 22.26 | | | |
+| whole loop, model | model | ota2_tau_ns | 7.333 | | | |
+| whole loop, model | model | int2_window_ns | 469.6 | | | |
 | whole loop, model | model | ota1_sampled_uvrms | 4.748 | | | |
-| whole loop, model | model | comparator_offset_mv | 0.2054 | | | |
+| whole loop, model | model | comparator_offset_mv | -0.2145 | | | |
 | whole loop, model | model | comparator_noise_uvrms | 107.2 | | | |
-| whole loop, model | model | model_x1_peak_pct | 30.53 | | | |
-| whole loop, model | model | sndr_db | 91.34 | >= 86 | specification, sndr | pass |
+| whole loop, model | model | model_x1_peak_pct | 30.18 | | | |
+| whole loop, model | model | sndr_db | 91.3 | >= 86 | specification, sndr | pass |
 
 ## Fast NMOS, slow PMOS, hot at low supply
 
@@ -184,33 +172,29 @@ fs, 1.08 V, 125 C, res and cap typ (corner x_fs_hot_low).
 
 | Block | Bench | Figure | Value | Limit | Source of the limit | Status |
 |---|---|---|---|---|---|---|
-| clkgen | clkgen_phases | nonoverlap_ns | 2.867 | >= 0 | Architecture, Timing | pass |
-| clkgen | clkgen_phases | ph1d_to_ph2_ns | 0.5521 | | | |
-| clkgen | clkgen_phases | ph2d_to_ph1_ns | 3.771 | | | |
-| clkgen | clkgen_phases | ph1d_fall_lag_ns | 4.2 | 2 to 5 | Architecture, Timing | pass |
-| clkgen | clkgen_phases | ph1d_rise_lag_ns | 0.3963 | | | |
-| clkgen | clkgen_phases | ph2d_rise_lag_ns | 16.53 | 10 to 20 | Architecture, Timing | pass |
-| clkgen | clkgen_phases | ph2d_fall_lead_ns | 0.6872 | | | |
-| clkgen | clkgen_phases | ph1_to_ph2d_ns | 21.87 | | | |
-| clkgen | clkgen_phases | phc_lag_ns | 0.4023 | | | |
+| clkgen | clkgen_phases | nonoverlap_ns | 2.87 | >= 0 | Architecture, Timing | pass |
+| clkgen | clkgen_phases | ph1d_to_ph2_ns | 0.5522 | | | |
+| clkgen | clkgen_phases | ph2d_to_ph1_ns | 3.769 | | | |
+| clkgen | clkgen_phases | ph1d_fall_lag_ns | 4.203 | 2 to 5 | Architecture, Timing | pass |
+| clkgen | clkgen_phases | ph1d_rise_lag_ns | 0.3908 | | | |
+| clkgen | clkgen_phases | ph2d_rise_lag_ns | 16.64 | 10 to 20 | Architecture, Timing | pass |
 | comparator | comparator_decision | bit_errors | 0 | <= 0 | Architecture, Timing | pass |
-| comparator | comparator_decision | decision_ns | 1.677 | | | |
-| comparator | comparator_decision | d_valid_ns | 2.675 | <= 30 | Architecture, Timing | pass |
-| comparator | comparator_decision | y_in_mv | 0.8824 | | | |
-| comparator | comparator_decision | phc_ns | 5.27 | | | |
-| comparator | comparator_decision | comparator_uw | 0.2453 | | | |
-| comparator | comparator_decision | decision_ns against ph1 to ph2d / 3 | 1.677 | <= 7.29 | Architecture, Timing | pass |
+| comparator | comparator_decision | decision_ns | 0.847 | | | |
+| comparator | comparator_decision | d_valid_ns | 1.69 | <= 30 | Architecture, Timing | pass |
+| comparator | comparator_decision | y_in_mv | 0.8815 | | | |
+| comparator | comparator_decision | phc_ns | 5.304 | | | |
+| comparator | comparator_decision | comparator_uw | 0.2279 | | | |
 | ota1, int1_sc | int1_loop | phase_margin_deg | 74.12 | >= 60 | specification, int1_phase_margin | pass |
 | ota1, int1_sc | int1_loop | cm_phase_margin_deg | 91.62 | >= 60 | specification, int1_cm_phase_margin | pass |
 | ota1, int1_sc | int1_step | settle_ns | 72.88 | <= 200 | specification, int1_settling | pass |
 | ota1, int1_sc | int1_step | excursion_mv | 403.7 | | | |
-| ota1, int1_sc | int1_step | headroom_mv | -145.1 | | | |
+| ota1, int1_sc | int1_step | headroom_mv | -145.7 | | | |
 | ota2, int2_sc | int2_loop | phase_margin_deg | 81.71 | >= 60 | specification, int2_phase_margin | pass |
 | ota2, int2_sc | int2_loop | cm_phase_margin_deg | 75.64 | >= 60 | specification, int2_cm_phase_margin | pass |
 | bias | startup | bias_ramp_us | 0.6469 | | | |
 | bias | startup | bias_warm_us | 0.2094 | | | |
 | bias | startup | bias_us | 0.6469 | <= 20 | specification, startup_bias | pass |
-| bias | startup | cm_error_mv | 9.535 | <= 30 | specification, startup_cm | pass |
+| bias | startup | cm_error_mv | 9.566 | <= 30 | specification, startup_cm | pass |
 | bias, ota1, ota2 | ota_headroom | ota1_margin_mv | 60.48 | >= 50 | Architecture, Blocks | pass |
 | bias, ota1, ota2 | ota_headroom | ota2_margin_mv | 60.87 | >= 50 | Architecture, Blocks | pass |
 | bias, ota1, ota2 | ota_headroom | vcmi_mv | 283.2 | | | |
@@ -222,14 +206,14 @@ fs, 1.08 V, 125 C, res and cap typ (corner x_fs_hot_low).
 | ota1, int1_sc | noise | inband_uvrms | 8.825 | <= 10 | specification, noise | pass |
 | whole loop, model | model | ota1_swing_pct | 35.32 | | | |
 | whole loop, model | model | ota1_slew_v_per_us | 16.63 | | | |
-| whole loop, model | model | ota1_tau_ns | 5.465 | | | |
-| whole loop, model | model | int1_window_ns | 466.9 | | | |
+| whole loop, model | model | ota1_tau_ns | 5.456 | | | |
+| whole loop, model | model | int1_window_ns | 466.8 | | | |
 | whole loop, model | model | ota2_swing_pct | 35.32 | | | |
-| whole loop, model | model | ota2_slew_v_per_us | 21.05 | | | |
-| whole loop, model | model | ota2_tau_ns | 7.78 | | | |
-| whole loop, model | model | int2_window_ns | 467.3 | | | |
+| whole loop, model | model | ota2_slew_v_per_us | 21.01 | | | |
+| whole loop, model | model | ota2_tau_ns | 7.781 | | | |
+| whole loop, model | model | int2_window_ns | 467.2 | | | |
 | whole loop, model | model | ota1_sampled_uvrms | 4.767 | | | |
-| whole loop, model | model | comparator_offset_mv | 0.2054 | | | |
+| whole loop, model | model | comparator_offset_mv | 0.2053 | | | |
 | whole loop, model | model | comparator_noise_uvrms | 107.2 | | | |
 | whole loop, model | model | model_x1_peak_pct | 30.47 | | | |
 | whole loop, model | model | sndr_db | 91.21 | >= 86 | specification, sndr | pass |
@@ -240,33 +224,29 @@ ss, 1.08 V, -40 C, res and cap bcs (corner x_ss_cold_fast_passives).
 
 | Block | Bench | Figure | Value | Limit | Source of the limit | Status |
 |---|---|---|---|---|---|---|
-| clkgen | clkgen_phases | nonoverlap_ns | 2.819 | >= 0 | Architecture, Timing | pass |
-| clkgen | clkgen_phases | ph1d_to_ph2_ns | 0.7663 | | | |
+| clkgen | clkgen_phases | nonoverlap_ns | 2.81 | >= 0 | Architecture, Timing | pass |
+| clkgen | clkgen_phases | ph1d_to_ph2_ns | 0.765 | | | |
 | clkgen | clkgen_phases | ph2d_to_ph1_ns | 4.39 | | | |
-| clkgen | clkgen_phases | ph1d_fall_lag_ns | 3.004 | 2 to 5 | Architecture, Timing | pass |
-| clkgen | clkgen_phases | ph1d_rise_lag_ns | 0.4956 | | | |
-| clkgen | clkgen_phases | ph2d_rise_lag_ns | 10.3 | 10 to 20 | Architecture, Timing | pass |
-| clkgen | clkgen_phases | ph2d_fall_lead_ns | 0.8457 | | | |
-| clkgen | clkgen_phases | ph1_to_ph2d_ns | 14.62 | | | |
-| clkgen | clkgen_phases | phc_lag_ns | 0.488 | | | |
+| clkgen | clkgen_phases | ph1d_fall_lag_ns | 3.007 | 2 to 5 | Architecture, Timing | pass |
+| clkgen | clkgen_phases | ph1d_rise_lag_ns | 0.4915 | | | |
+| clkgen | clkgen_phases | ph2d_rise_lag_ns | 10.98 | 10 to 20 | Architecture, Timing | pass |
 | comparator | comparator_decision | bit_errors | 0 | <= 0 | Architecture, Timing | pass |
-| comparator | comparator_decision | decision_ns | 2.688 | | | |
-| comparator | comparator_decision | d_valid_ns | 3.909 | <= 30 | Architecture, Timing | pass |
-| comparator | comparator_decision | y_in_mv | 0.8742 | | | |
-| comparator | comparator_decision | phc_ns | 4.283 | | | |
-| comparator | comparator_decision | comparator_uw | 0.1564 | | | |
-| comparator | comparator_decision | decision_ns against ph1 to ph2d / 3 | 2.688 | <= 4.874 | Architecture, Timing | pass |
+| comparator | comparator_decision | decision_ns | 2.127 | | | |
+| comparator | comparator_decision | d_valid_ns | 3.192 | <= 30 | Architecture, Timing | pass |
+| comparator | comparator_decision | y_in_mv | 0.8732 | | | |
+| comparator | comparator_decision | phc_ns | 4.332 | | | |
+| comparator | comparator_decision | comparator_uw | 0.1532 | | | |
 | ota1, int1_sc | int1_loop | phase_margin_deg | 72.6 | >= 60 | specification, int1_phase_margin | pass |
 | ota1, int1_sc | int1_loop | cm_phase_margin_deg | 91.56 | >= 60 | specification, int1_cm_phase_margin | pass |
-| ota1, int1_sc | int1_step | settle_ns | 70.68 | <= 200 | specification, int1_settling | pass |
+| ota1, int1_sc | int1_step | settle_ns | 70.69 | <= 200 | specification, int1_settling | pass |
 | ota1, int1_sc | int1_step | excursion_mv | 386.9 | | | |
-| ota1, int1_sc | int1_step | headroom_mv | -78.22 | | | |
+| ota1, int1_sc | int1_step | headroom_mv | -84.58 | | | |
 | ota2, int2_sc | int2_loop | phase_margin_deg | 86.7 | >= 60 | specification, int2_phase_margin | pass |
 | ota2, int2_sc | int2_loop | cm_phase_margin_deg | 78.4 | >= 60 | specification, int2_cm_phase_margin | pass |
 | bias | startup | bias_ramp_us | 0 | | | |
 | bias | startup | bias_warm_us | 0.2714 | | | |
 | bias | startup | bias_us | 0.2714 | <= 20 | specification, startup_bias | pass |
-| bias | startup | cm_error_mv | 15.36 | <= 30 | specification, startup_cm | pass |
+| bias | startup | cm_error_mv | 15.46 | <= 30 | specification, startup_cm | pass |
 | bias, ota1, ota2 | ota_headroom | ota1_margin_mv | 91.91 | >= 50 | Architecture, Blocks | pass |
 | bias, ota1, ota2 | ota_headroom | ota2_margin_mv | 94.52 | >= 50 | Architecture, Blocks | pass |
 | bias, ota1, ota2 | ota_headroom | vcmi_mv | 184.6 | | | |
@@ -278,17 +258,17 @@ ss, 1.08 V, -40 C, res and cap bcs (corner x_ss_cold_fast_passives).
 | ota1, int1_sc | noise | inband_uvrms | 6.759 | <= 10 | specification, noise | pass |
 | whole loop, model | model | ota1_swing_pct | 60.81 | | | |
 | whole loop, model | model | ota1_slew_v_per_us | 12.94 | | | |
-| whole loop, model | model | ota1_tau_ns | 3.087 | | | |
-| whole loop, model | model | int1_window_ns | 474.2 | | | |
+| whole loop, model | model | ota1_tau_ns | 3.082 | | | |
+| whole loop, model | model | int1_window_ns | 473.6 | | | |
 | whole loop, model | model | ota2_swing_pct | 60.83 | | | |
-| whole loop, model | model | ota2_slew_v_per_us | 16.96 | | | |
-| whole loop, model | model | ota2_tau_ns | 7.022 | | | |
-| whole loop, model | model | int2_window_ns | 474.6 | | | |
+| whole loop, model | model | ota2_slew_v_per_us | 16.89 | | | |
+| whole loop, model | model | ota2_tau_ns | 7.032 | | | |
+| whole loop, model | model | int2_window_ns | 473.9 | | | |
 | whole loop, model | model | ota1_sampled_uvrms | 3.619 | | | |
-| whole loop, model | model | comparator_offset_mv | 0.2022 | | | |
+| whole loop, model | model | comparator_offset_mv | -0.2169 | | | |
 | whole loop, model | model | comparator_noise_uvrms | 86.34 | | | |
-| whole loop, model | model | model_x1_peak_pct | 30.41 | | | |
-| whole loop, model | model | sndr_db | 93.37 | >= 86 | specification, sndr | pass |
+| whole loop, model | model | model_x1_peak_pct | 30.58 | | | |
+| whole loop, model | model | sndr_db | 93.4 | >= 86 | specification, sndr | pass |
 
 ## Fast and hot transistors, slow passives
 
@@ -296,33 +276,29 @@ ff, 1.32 V, 125 C, res and cap wcs (corner x_ff_hot_slow_passives).
 
 | Block | Bench | Figure | Value | Limit | Source of the limit | Status |
 |---|---|---|---|---|---|---|
-| clkgen | clkgen_phases | nonoverlap_ns | 3.331 | >= 0 | Architecture, Timing | pass |
-| clkgen | clkgen_phases | ph1d_to_ph2_ns | 0.2371 | | | |
-| clkgen | clkgen_phases | ph2d_to_ph1_ns | 3.862 | | | |
-| clkgen | clkgen_phases | ph1d_fall_lag_ns | 4.63 | 2 to 5 | Architecture, Timing | pass |
-| clkgen | clkgen_phases | ph1d_rise_lag_ns | 0.2234 | | | |
-| clkgen | clkgen_phases | ph2d_rise_lag_ns | 19.64 | 10 to 20 | Architecture, Timing | pass |
-| clkgen | clkgen_phases | ph2d_fall_lead_ns | 0.3973 | | | |
-| clkgen | clkgen_phases | ph1_to_ph2d_ns | 24.94 | | | |
-| clkgen | clkgen_phases | phc_lag_ns | 0.2029 | | | |
+| clkgen | clkgen_phases | nonoverlap_ns | 3.334 | >= 0 | Architecture, Timing | pass |
+| clkgen | clkgen_phases | ph1d_to_ph2_ns | 0.2365 | | | |
+| clkgen | clkgen_phases | ph2d_to_ph1_ns | 3.86 | | | |
+| clkgen | clkgen_phases | ph1d_fall_lag_ns | 4.633 | 2 to 5 | Architecture, Timing | pass |
+| clkgen | clkgen_phases | ph1d_rise_lag_ns | 0.2199 | | | |
+| clkgen | clkgen_phases | ph2d_rise_lag_ns | 19.36 | 10 to 20 | Architecture, Timing | pass |
 | comparator | comparator_decision | bit_errors | 0 | <= 0 | Architecture, Timing | pass |
-| comparator | comparator_decision | decision_ns | 1.077 | | | |
-| comparator | comparator_decision | d_valid_ns | 1.655 | <= 30 | Architecture, Timing | pass |
-| comparator | comparator_decision | y_in_mv | 0.8839 | | | |
+| comparator | comparator_decision | decision_ns | 0.445 | | | |
+| comparator | comparator_decision | d_valid_ns | 0.941 | <= 30 | Architecture, Timing | pass |
+| comparator | comparator_decision | y_in_mv | 0.8834 | | | |
 | comparator | comparator_decision | phc_ns | 5.304 | | | |
-| comparator | comparator_decision | comparator_uw | 0.6666 | | | |
-| comparator | comparator_decision | decision_ns against ph1 to ph2d / 3 | 1.077 | <= 8.313 | Architecture, Timing | pass |
+| comparator | comparator_decision | comparator_uw | 0.5978 | | | |
 | ota1, int1_sc | int1_loop | phase_margin_deg | 74.15 | >= 60 | specification, int1_phase_margin | pass |
 | ota1, int1_sc | int1_loop | cm_phase_margin_deg | 89.67 | >= 60 | specification, int1_cm_phase_margin | pass |
-| ota1, int1_sc | int1_step | settle_ns | 89.76 | <= 200 | specification, int1_settling | pass |
+| ota1, int1_sc | int1_step | settle_ns | 89.77 | <= 200 | specification, int1_settling | pass |
 | ota1, int1_sc | int1_step | excursion_mv | 438.4 | | | |
-| ota1, int1_sc | int1_step | headroom_mv | -139.4 | | | |
+| ota1, int1_sc | int1_step | headroom_mv | -141.7 | | | |
 | ota2, int2_sc | int2_loop | phase_margin_deg | 81.29 | >= 60 | specification, int2_phase_margin | pass |
 | ota2, int2_sc | int2_loop | cm_phase_margin_deg | 74.98 | >= 60 | specification, int2_cm_phase_margin | pass |
 | bias | startup | bias_ramp_us | 0.627 | | | |
 | bias | startup | bias_warm_us | 0.2543 | | | |
 | bias | startup | bias_us | 0.627 | <= 20 | specification, startup_bias | pass |
-| bias | startup | cm_error_mv | 5.141 | <= 30 | specification, startup_cm | pass |
+| bias | startup | cm_error_mv | 5.151 | <= 30 | specification, startup_cm | pass |
 | bias, ota1, ota2 | ota_headroom | ota1_margin_mv | 104.7 | >= 50 | Architecture, Blocks | pass |
 | bias, ota1, ota2 | ota_headroom | ota2_margin_mv | 106 | >= 50 | Architecture, Blocks | pass |
 | bias, ota1, ota2 | ota_headroom | vcmi_mv | 490.1 | | | |
@@ -333,13 +309,13 @@ ff, 1.32 V, 125 C, res and cap wcs (corner x_ff_hot_slow_passives).
 | ota1, int1_sc | noise | ota_sampled_uvrms | 4.625 | | | |
 | ota1, int1_sc | noise | inband_uvrms | 8.472 | <= 10 | specification, noise | pass |
 | whole loop, model | model | ota1_swing_pct | 59.67 | | | |
-| whole loop, model | model | ota1_slew_v_per_us | 19.06 | | | |
+| whole loop, model | model | ota1_slew_v_per_us | 18.49 | | | |
 | whole loop, model | model | ota1_tau_ns | 7.135 | | | |
-| whole loop, model | model | int1_window_ns | 463.7 | | | |
+| whole loop, model | model | int1_window_ns | 464 | | | |
 | whole loop, model | model | ota2_swing_pct | 59.64 | | | |
-| whole loop, model | model | ota2_slew_v_per_us | 18.13 | | | |
-| whole loop, model | model | ota2_tau_ns | 8.73 | | | |
-| whole loop, model | model | int2_window_ns | 464 | | | |
+| whole loop, model | model | ota2_slew_v_per_us | 18.16 | | | |
+| whole loop, model | model | ota2_tau_ns | 8.729 | | | |
+| whole loop, model | model | int2_window_ns | 464.3 | | | |
 | whole loop, model | model | ota1_sampled_uvrms | 4.613 | | | |
 | whole loop, model | model | comparator_offset_mv | 0.2056 | | | |
 | whole loop, model | model | comparator_noise_uvrms | 102.4 | | | |

@@ -299,3 +299,13 @@ Each entry gives what failed, the cause and the fix.
 - What: with the late2 capacitor, trtol 70 halved the iterations of a short run at all three corners, but 6 of 15 screening runs stalled, 0 to 0.5 ns after clk rises and 5.7 ns after it as ph1 rises.
 - Cause: the same single failed solve, now on edges with several gates switching in one step.
 - Fix: none for trtol 70. trtol 14 completed all 15 screening runs and is the one taken.
+
+## trtol 14 stalled a sine run of CI
+- What: with trtol 14, the late2 capacitor and a 16 ns cap, 15 screening runs and 19 of the 20 DC sweep runs completed, but the clean-clone CI's ff_hot sine run stopped with "timestep too small" 30.56 us in, 0.4 ns after clk rose, and the sweep's ff_hot run at -0.5 of full scale stopped on the ph2d edge.
+- Cause: the looser truncation check lets the step grow further before edges that are not at a breakpoint of a source, and one failed solve ends the run (doc/simulation_cost.md, What a stall is).
+- Fix: trtol is back at its default of 7; the comparator's reset on ph2d, the late2 capacitor and the 16 ns cap stay.
+
+## Comparator offset bench counted a decision made before the clock ran
+- What: in the same CI the model bench stopped at ss_cold: "the decisions do not change once from 0 to 1 along the ramp (3 changes)".
+- Cause: while the supply ramps up, before clk runs, phc opened the latch gates once while phs still held the StrongARM idle, so d kept its reset value for an input of +0.93 mV. The offset measurement took that pulse as the ramp's first decision.
+- Fix: the offset measurement counts only evaluations after clk first rises, and the bench saves clk for it; a test record with such a pulse gives its known trip point.

@@ -8,9 +8,11 @@ tt took 549 accepted points. The points bunch at the clock edges: about 100 from
 ph1d falling, 75 from ph2 to ph2d, 70 at ph2d, 70 after clk rises and 60 as ph1 rises. About
 120 points a cycle sat at the step cap between the edge groups.
 
-The recipe and circuit landed now (section "Fourth round" below) take 387 points a cycle at tt
-and 24 % fewer Newton iterations than the earlier ones. That is still well above the 260 points
-a cycle of the budget, which stays on signoff/pending.
+The circuit landed now (section "Fourth round" below) with the default truncation tolerance and a
+16 ns step cap takes 481 points a cycle at tt and 8 to 10 % fewer Newton iterations than the
+earlier one. A looser truncation tolerance (trtol 14) took 387 points a cycle and 0.78 to 0.83
+of the CPU, but stalled a run of CI and one of the DC sweep, so it was not kept. The budget of
+about 260 points a cycle stays on signoff/pending.
 
 Each figure below comes from `python3 scripts/clock_cost.py`, a modulator_dc deck cut to 4
 warm-up and 24 counted cycles (40.3 us with the supply ramp) at +0.1 of full scale, with the
@@ -165,7 +167,7 @@ full scale, at tt, ss_cold and ff_hot):
 | trtol 14, late2 20 fF, 16 ns cap | 15 of 15 | none |
 
 With trtol 70 the stalls left the ph2d edge and moved to the clk and ph1 edges, so the late2
-capacitor cured the edge it was made for and no more. trtol 14 was taken.
+capacitor cured the edge it was made for and no more. trtol 14 went on to the whole runs.
 
 ### Step cap
 
@@ -177,31 +179,51 @@ full scale, 157.02 us in, repeated by hand in a run of 4 warm-up and 148 counted
 16 ns cap completed, and so did the phs circuit with the 8 ns cap. The cap is now 16 ns for the
 DC and sine runs; the start-up bench keeps its own.
 
-### Landed
+### trtol 14 in a batch
 
-phs, the late2 capacitor, trtol 14 and a 16 ns cap. The batch below ran the six short runs at
-once on the 8-core machine with nothing else on it, the earlier circuit and recipe from a
-checkout of the last landed commit, so the CPU columns compare:
+With trtol 14, the phs circuit, the late2 capacitor and a 16 ns cap, six short runs went at once
+on the 8-core machine with nothing else on it, the earlier circuit and recipe from a checkout of
+the last landed commit, so the CPU columns compare:
 
-| Corner | Points a cycle, earlier / now | Iterations, earlier / now | Rejected, earlier / now | CPU s, earlier / now | CPU ratio |
+| Corner | Points a cycle, earlier / trtol 14 | Iterations, earlier / trtol 14 | Rejected, earlier / trtol 14 | CPU s, earlier / trtol 14 | CPU ratio |
 |---|---|---|---|---|---|
 | tt | 549.4 / 387.0 | 80,228 / 60,999 | 5,428 / 3,984 | 145.4 / 115.3 | 0.79 |
 | ss_cold | 555.5 / 393.4 | 83,031 / 64,209 | 5,655 / 4,351 | 154.0 / 119.4 | 0.78 |
 | ff_hot | 536.6 / 377.6 | 78,043 / 60,075 | 5,049 / 3,683 | 140.0 / 115.8 | 0.83 |
 
-A whole run should then take about 0.8 of the 17 CPU-minutes measured alone for the earlier
-one, some 13 to 14 CPU-minutes, against the 8 of the budget (0.47 of the earlier recipe, about
-260 points a cycle). The budget stays on signoff/pending with these figures.
+### trtol 14 in the sweep and in CI
 
-### The new recipe in the sweep
+`make dcsweep` (doc/dc_sweep.md) ran all 20 runs with trtol 14 in 52.9 minutes: 19 completed, with
+errors of 0.005 to 0.048 % of full scale, no change of d outside its window and no register
+miss; at the five ss_cold inputs that the earlier recipe completed, the errors are within
+0.013 % of its own. ff_hot at -0.5 of full scale stopped with "timestep too small" 79.89 us in,
+19.5 ns after clk fell: on the ph2d edge again. A run of the same deck that saved every node
+showed late2 now followed in steps of 0.36 to 0.45 ns, and the failed solve came on the step in
+which late2b, ph2d and the DAC drivers switch. With itl4 at 30 and at 100 the run stopped at
+the same time, so more Newton iterations do not rescue that step. The late2 capacitor therefore
+removed one way into the stall at ph2d and not all of them.
 
-`make dcsweep` (doc/dc_sweep.md) ran all 20 runs in 52.9 minutes: 19 completed, with errors of
-0.005 to 0.048 % of full scale, no change of d outside its window and no register miss; at the five
-ss_cold inputs that the earlier recipe completed, the errors are within 0.013 % of its own. ff_hot at -0.5 of full
-scale stopped with "timestep too small" 79.89 us in, 19.5 ns after clk fell: on the ph2d edge
-again. A run of the same deck that saved every node showed late2 now followed in steps of 0.36
-to 0.45 ns, and the failed solve came on the step in which late2b, ph2d and the DAC drivers
-switch. With itl4 at 30 and at 100 the run stopped at the same time, so more Newton iterations
-do not rescue that step. The same input with trtol 7 went past the point, once. The late2
-capacitor therefore removed one way into the stall at ph2d and not all of them; the stall stays
-on signoff/pending.
+The clean-clone CI with trtol 14 then lost its ff_hot sine run, which stopped 30.56 us in, 0.4 ns
+after clk rose. Two of 31 whole runs stalled, against none of the 15 shorter screening runs,
+so trtol 14 was dropped.
+
+### Landed
+
+phs, the late2 capacitor and the 16 ns cap, with the default trtol of 7. The short deck, three
+runs at once beside the CI run of this round (so their CPU seconds do not compare with the batch
+above):
+
+| Corner | Points a cycle, earlier / now | Iterations, earlier / now | Rejected, earlier / now |
+|---|---|---|---|
+| tt | 549.4 / 481.2 | 80,228 / 72,673 | 5,428 / 5,163 |
+| ss_cold | 555.5 / 492.4 | 83,031 / 76,488 | 5,655 / 5,545 |
+| ff_hot | 536.6 / 465.9 | 78,043 / 70,139 | 5,049 / 4,729 |
+
+The iterations fall by 8 to 10 %, so a whole run should take about 0.9 of the earlier 17
+CPU-minutes alone, some 15 to 16 CPU-minutes against the budget's 8. The DC sweep has not been
+run with this recipe; the one on record (doc/dc_sweep.md) is the trtol 14 sweep above.
+
+The clean-clone `.ci/run` with this recipe (commit 469dc0d) ended with SIGNOFF PASS on all three
+configurations; `make check` took 2538 s of wall time and 236.8 CPU-minutes of user and system
+time on 8 cores, with the crossing runs and three short cost runs beside it. Its figures against
+the earlier clean-clone run are in README.md, Results.
