@@ -113,7 +113,7 @@ short cost runs shared the machine with it. Against the clean-clone run of the e
 and recipe the figures moved by at most 0.024 % of full scale in DC error, 0.6 % of full scale
 in x1 peak, 0.2 % in power and 0.2 ns in settling.
 
-A whole-modulator run costs about 0.9 of the earlier 17 CPU-minutes alone (8 to 10 % fewer
+A whole-modulator run costs 0.91 to 0.97 of the earlier 17 CPU-minutes alone (8 to 10 % fewer
 Newton iterations at tt, ss_cold and ff_hot), against the 8 of the budget: doc/simulation_cost.md
 records every lever measured, the looser truncation tolerance that stalled, and why a failed
 solve ends a run. The DC sweep of held-out inputs on record (doc/dc_sweep.md) was made with that

@@ -9,8 +9,8 @@ ph1d falling, 75 from ph2 to ph2d, 70 at ph2d, 70 after clk rises and 60 as ph1 
 120 points a cycle sat at the step cap between the edge groups.
 
 The circuit landed now (section "Fourth round" below) with the default truncation tolerance and a
-16 ns step cap takes 481 points a cycle at tt and 8 to 10 % fewer Newton iterations than the
-earlier one. A looser truncation tolerance (trtol 14) took 387 points a cycle and 0.78 to 0.83
+16 ns step cap takes 481 points a cycle at tt, 8 to 10 % fewer Newton iterations and 0.91 to
+0.97 of the CPU of the earlier one. A looser truncation tolerance (trtol 14) took 387 points a cycle and 0.78 to 0.83
 of the CPU, but stalled a run of CI and one of the DC sweep, so it was not kept. The budget of
 about 260 points a cycle stays on signoff/pending.
 
@@ -219,8 +219,13 @@ above):
 | ss_cold | 555.5 / 492.4 | 83,031 / 76,488 | 5,655 / 5,545 |
 | ff_hot | 536.6 / 465.9 | 78,043 / 70,139 | 5,049 / 4,729 |
 
-The iterations fall by 8 to 10 %, so a whole run should take about 0.9 of the earlier 17
-CPU-minutes alone, some 15 to 16 CPU-minutes against the budget's 8. The DC sweep has not been
+The iterations fall by 8 to 10 %. A second batch, after CI, ran the same six short runs at once
+with nothing else on the machine, the earlier circuit and recipe from a checkout of the commit
+before this round: the counts repeated exactly, and the CPU came to 140.8 against 154.4 s at tt,
+148.2 against 155.7 s at ss_cold and 141.9 against 146.4 s at ff_hot, ratios of 0.91, 0.95 and
+0.97. The CPU falls less than the iterations: the longer steps at the cap need more work a
+solve. A whole run should then take about 0.93 of the earlier 17 CPU-minutes alone, some 16,
+against the budget's 8. The DC sweep has not been
 run with this recipe; the one on record (doc/dc_sweep.md) is the trtol 14 sweep above.
 
 The clean-clone `.ci/run` with this recipe (commit 469dc0d) ended with SIGNOFF PASS on all three
