@@ -66,9 +66,9 @@ xph2p ph2 ph2b vdd vdd sg13_lv_pmos w=2u l=0.13u
 xrs2 ph2b ramp2 vss rppd w=0.5u l=79u ; 41 kOhm into 250 fF, with the late2 capacitor centred in the 10 to 20 ns window between slow-cold and fast-hot crossings
 xcs2 ramp2 vss cap_cmim w=12.9u l=12.9u
 xreset2 ramp2 ph2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xs2n late2 ramp2 vss vss sg13_lv_nmos w=4u l=0.3u ; as the ph1d sense, 13.6 to 14.7 ns over the corners
+xs2n late2 ramp2 vss vss sg13_lv_nmos w=4u l=0.3u ; as the ph1d sense, ph2d 13.5 to 15.5 ns after ph2 over the corners
 xs2p late2 ramp2 vdd vdd sg13_lv_pmos w=1u l=0.3u
-xcl2 late2 vss cap_cmim w=3.65u l=3.65u ; 20 fF, so late2 turns over some 0.3 ns rather than in one jump
+xcl2 late2 vss cap_cmim w=3.65u l=3.65u ; 20 fF, so late2 turns over across several time steps rather than in one
 xs3n late2b late2 vss vss sg13_lv_nmos w=0.5u l=0.13u ; gate_delay inv 0.5/1 fo4 0.08 ns at ss_cold
 xs3p late2b late2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xd2na ph2d clk vss vss sg13_lv_nmos w=2u l=0.13u ; clk input twice as wide, so ph2d falls ahead of ph2

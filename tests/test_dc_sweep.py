@@ -54,16 +54,17 @@ def test_options_line_must_exist(tmp_path, monkeypatch):
         dc_sweep.solver_options()
 
 
-def test_options_name_the_step_cap(tmp_path, monkeypatch):
+def test_step_cap_is_read_from_the_deck(tmp_path, monkeypatch):
     monkeypatch.setattr(dc_sweep, "ROOT", tmp_path)
-    (tmp_path / "signoff").mkdir()
     (tmp_path / "benches").mkdir()
-    (tmp_path / "signoff" / "modulator.toml").write_text('[spice]\noptions = "method=gear trtol=14"\n')
+    (tmp_path / "doc").mkdir()
     (tmp_path / "benches" / "modulator_dc.sp").write_text("title\n.tran 1n {tstop} 0 16n\n")
-    assert dc_sweep.solver_options() == "method=gear trtol=14` with a step cap of `16n"
+    assert dc_sweep.step_cap() == "16n"
+    dc_sweep.report([result()], 1, 60.0, "method=gear", cap=dc_sweep.step_cap())
+    assert "`method=gear` with a step cap of 16n." in (tmp_path / "doc" / "dc_sweep.md").read_text()
     (tmp_path / "benches" / "modulator_dc.sp").write_text("title\n.tran 1n {tstop}\n")
     with pytest.raises(SystemExit):
-        dc_sweep.solver_options()
+        dc_sweep.step_cap()
 
 
 def test_cut_sweep_reads_its_finished_runs(tmp_path):
