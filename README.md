@@ -109,7 +109,9 @@ the model leaves out; the peaks still agree within 3.0 %.
 That clean-clone `.ci/run` ended with SIGNOFF PASS on all three configurations and 159 tests
 passed. `make check` took 2538 s of wall time and 236.8 CPU-minutes on 8 cores, against the 100
 CPU-minutes planned (signoff/pending, `ci_cpu`); the crossing runs of doc/crossings.md and three
-short cost runs shared the machine with it. Against the clean-clone run of the earlier circuit
+short cost runs shared the machine with it. The slowest whole-modulator run, ss_cold at +0.5 of
+full scale, took about 37 minutes of wall time (from its run folder's file times) beside seven
+others. Against the clean-clone run of the earlier circuit
 and recipe the figures moved by at most 0.024 % of full scale in DC error, 0.6 % of full scale
 in x1 peak, 0.2 % in power and 0.2 ns in settling.
 
