@@ -154,6 +154,32 @@ def settle_time(t, v, t_start, t_end, rel_tol=1e-3, hold=0.05):
     return float(entry - t_start)
 
 
+def settled_from(times, errors, bound, start):
+    """Time after start from which every later sample of errors stays within +-bound.
+
+    The last sample must lie within the bound, or the quantity has not settled in the record.
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape:
+        raise ValueError("times and errors must be one-dimensional and of equal length")
+    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(errors)):
+        raise ValueError("times or errors hold a non-finite value")
+    if bound <= 0:
+        raise ValueError("the bound must be positive")
+    after = times > start
+    if not np.any(after):
+        raise ValueError("no sample after the start")
+    times, errors = times[after], errors[after]
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("sample times must rise")
+    outside = np.nonzero(np.abs(errors) > bound)[0]
+    if len(outside) == 0:
+        return float(times[0] - start)
+    if outside[-1] == len(times) - 1:
+        raise ValueError("the record ends outside the bound")
+    return float(times[outside[-1] + 1] - start)
+
 def excursion(t, v, start, stop, initial, final):
     """Largest move of v against the direction from initial to final, inside [start, stop]."""
     t, v = _as_trace(t, v)

@@ -475,3 +475,33 @@ def test_integrator_offset_reads_minus_one_as_zero():
 def test_integrator_offset_refuses_garbled_records(x1, bits):
     with pytest.raises(ValueError):
         measure.integrator_offset(x1, bits)
+
+
+def test_settled_from_a_decaying_error():
+    times = np.arange(1, 41) * 1e-6
+    errors = 0.2 * np.exp(-(times - 0) / 4e-6)
+    # 0.2 exp(-t / 4 us) falls to 30 mV after 7.59 us; the first sample inside is at 8 us
+    assert measure.settled_from(times, errors, 0.03, 0.0) == pytest.approx(8e-6)
+    assert measure.settled_from(times, -errors, 0.03, 0.0) == pytest.approx(8e-6)
+    assert measure.settled_from(times, errors, 0.03, 2.5e-6) == pytest.approx(5.5e-6)
+
+
+def test_settled_from_counts_a_late_excursion():
+    times = np.arange(1, 21) * 1e-6
+    errors = np.zeros(20)
+    errors[11] = 0.05
+    assert measure.settled_from(times, errors, 0.03, 0.0) == pytest.approx(13e-6)
+    assert measure.settled_from(times, np.zeros(20), 0.03, 0.0) == pytest.approx(1e-6)
+
+
+@pytest.mark.parametrize("times, errors, bound, start", [
+    ([1.0, 2.0, 3.0], [0.0, 0.0, 0.1], 0.03, 0.0),
+    ([1.0, 2.0], [0.0, 0.0, 0.0], 0.03, 0.0),
+    ([1.0, 2.0, 3.0], [0.0, np.nan, 0.0], 0.03, 0.0),
+    ([1.0, 2.0, 3.0], [0.0, 0.0, 0.0], 0.03, 5.0),
+    ([1.0, 3.0, 2.0], [0.0, 0.0, 0.0], 0.03, 0.0),
+    ([1.0, 2.0, 3.0], [0.0, 0.0, 0.0], 0.0, 0.0),
+])
+def test_settled_from_refuses_unsettled_or_garbled_records(times, errors, bound, start):
+    with pytest.raises(ValueError):
+        measure.settled_from(times, errors, bound, start)
