@@ -47,6 +47,24 @@ def sinc2_mean(bits):
     return float(np.dot(weights, values) / weights.sum())
 
 
+def incremental_weights(length):
+    """Weights of the two cascaded accumulators read after length bits from reset.
+
+    Bit k reaches the second accumulator once for each later cycle, N - 1 - k times, so the
+    last bit carries no weight. They add up to N (N - 1) / 2.
+    """
+    if length < 2:
+        raise ValueError("an incremental reading needs at least 2 bits")
+    return (length - 1 - np.arange(length)).astype(float)
+
+
+def incremental_mean(bits):
+    """Incremental reading of the bits that follow a reset, as a fraction of full scale."""
+    values = bipolar(bits)
+    weights = incremental_weights(len(values))
+    return float(np.dot(weights, values) / weights.sum())
+
+
 # SAMPLING
 
 def crossings(t, v, level, rising):

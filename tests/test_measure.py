@@ -43,6 +43,50 @@ def test_sinc2_mean_refuses_garbled_bits(bits):
         measure.sinc2_mean(np.array(bits))
 
 
+# INCREMENTAL READING
+
+def test_incremental_weights_fall_to_zero_on_the_last_bit():
+    assert measure.incremental_weights(4).tolist() == [3, 2, 1, 0]
+    assert measure.incremental_weights(256).sum() == 256 * 255 / 2
+
+
+def test_incremental_mean_of_a_short_record():
+    # weights 3 2 1 0 over 6
+    assert measure.incremental_mean([1, 1, 0, 0]) == pytest.approx(4 / 6, abs=1e-12)
+    assert measure.incremental_mean([0, 0, 1, 1]) == pytest.approx(-4 / 6, abs=1e-12)
+    assert measure.incremental_mean([1, 1, 0, 1]) == measure.incremental_mean([1, 1, 0, 0])
+    assert measure.incremental_mean([1, -1, -1, 1]) == pytest.approx(0.0, abs=1e-12)
+    assert measure.incremental_mean(np.ones(256, int)) == 1.0
+    assert measure.incremental_mean(np.zeros(256, int)) == -1.0
+
+
+def second_order_from_reset(level, count):
+    """Ideal loop of this modulator from empty integrators: (bits 0/1, x2 after the last bit)."""
+    x1 = x2 = 0.0
+    bits = []
+    for _ in range(count):
+        v = 1.0 if level + 12 * x1 + 24 * x2 >= 0 else -1.0
+        bits.append(int(v > 0))
+        x1, x2 = x1 + (level - v) / 6, x2 + x1 / 4
+    return np.array(bits), x2
+
+
+@pytest.mark.parametrize("level", [-0.9, -0.5, -0.123, 0.1, 0.5, 0.9])
+def test_incremental_mean_of_the_ideal_loop(level):
+    bits, x2 = second_order_from_reset(level, 256)
+    reading = measure.incremental_mean(bits)
+    assert abs(reading - level) < 4e-4
+
+    # the residual is exactly what x2 holds after the last bit
+    assert level - reading == pytest.approx(x2 / (256 * 255 / 2 / 24), abs=1e-12)
+
+
+@pytest.mark.parametrize("bits", [[1], [], [0, 1, 2, 1], [0.5, 1, 0, 1], [np.nan, 1, 0, 1]])
+def test_incremental_mean_refuses_short_or_garbled_bits(bits):
+    with pytest.raises(ValueError):
+        measure.incremental_mean(np.array(bits))
+
+
 # SAMPLED SWING
 
 def clocked_trace(phase1_levels, phase2_levels, period=1e-6, kick=1.0, tau=20e-9):
