@@ -54,7 +54,7 @@ iprobec 0 cmc dc 0 ac 0
 * and the summer's floating top node gets 1 GOhm to vcm, without which .op settled with x1
 * 160 mV off vcm in the phase-1 configuration.
 .include cells/int2.spice
-xint2 vdd vss outp outn vbp vbn vcp vcn vcm vcmi ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db x2p x2n int2
+xint2 vdd vss outp outn vbp vbn vcp vcn vcm vcmi ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vss vdd x2p x2n int2
 eshunt2p shunt2p xint2.vgn vol='v(vcm) - v(vcmi) + 1e4*((v(xint2.vgp) + v(xint2.vgn))/2 - v(vcmi))'
 rshunt2p x2p shunt2p 1g noisy=0
 eshunt2n shunt2n xint2.vgp vol='v(vcm) - v(vcmi) + 1e4*((v(xint2.vgp) + v(xint2.vgn))/2 - v(vcmi))'

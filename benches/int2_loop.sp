@@ -26,7 +26,7 @@ vph2db ph2db 0 0
 
 * INTEGRATOR 2
 xota vdd vss otap otan outp outn otacm vbp vbn vcp vcn ota2
-xsc vdd vss inp inn vcmi vcm vbn ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vgp vgn outp outn cmc int2_sc
+xsc vdd vss inp inn vcmi vcm vbn ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vss vdd vgp vgn outp outn cmc int2_sc
 
 * LOOP PROBES
 * Tian's two runs: the series sources inject a voltage, the shunt sources a current.

@@ -1,4 +1,4 @@
-.subckt int2_sc vdd vss inp inn vcmi vcm vbn ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vgp vgn outp outn cmc
+.subckt int2_sc vdd vss inp inn vcmi vcm vbn ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst rstb vgp vgn outp outn cmc
 
 * SAMPLING CAPACITORS CS2
 xcsp1 topp botp cap_cmim w=9.13u l=9.13u ; 0.125 pF unit
@@ -41,6 +41,14 @@ xbpmn botp ph2d vcm vss sg13_lv_nmos w=2u l=0.25u
 xbpmp botp ph2db vcm vdd sg13_lv_pmos w=4u l=0.13u
 xbnmn botn ph2d vcm vss sg13_lv_nmos w=2u l=0.25u
 xbnmp botn ph2db vcm vdd sg13_lv_pmos w=4u l=0.13u
+
+* RESET
+* Each short joins the two sides, so both keep their common mode and the charge a switch
+* releases lands alike on both. Shorting each Ci2 instead would tie ota2's inputs to vcm.
+* The NMOS carries the output short at ss_cold, where the pmos is nearly off at vcm.
+xrstout outp rst outn vss sg13_lv_nmos w=2u l=0.25u ; 9.7 kOhm at vcm, ss_cold
+xrstoutp outp rstb outn vdd sg13_lv_pmos w=2u l=0.13u ; takes back part of the nmos charge at release; pair off 0.12 nA at 0.28 V, ff_hot
+xrstvg vgp rst vgn vss sg13_lv_nmos w=1u l=0.13u ; 3.2 kOhm at vcmi, ss_cold
 
 * COMMON-MODE FEEDBACK
 * Cr joins Cc during phase 1 and is recharged to vcm - vbn during phase 2.
