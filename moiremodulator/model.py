@@ -5,7 +5,7 @@ from typing import NamedTuple
 import numpy as np
 
 from moiremodulator.blocks import BAND, BOLTZMANN, CAP_AREA, CAP_CORNER, CAP_PERIMETER, OSR
-from moiremodulator.measure import FULL_SCALE, bipolar
+from moiremodulator.measure import FULL_SCALE, bipolar, incremental_mean
 from moiremodulator.netlist import parse_value, subcircuit
 
 
@@ -67,6 +67,7 @@ class Integrator:
     slew_rate: float = math.inf        # differential output, V/s
     window: float = SETTLING_WINDOW    # settling time in phase 2, s
     swing: float = math.inf            # differential output limit, V
+    offset: float = 0.0                # OTA input-referred offset, differential, V
 
     def __post_init__(self):
         if not (self.sampling > 0 and self.integrating > 0):
@@ -75,6 +76,8 @@ class Integrator:
             raise ValueError("gain, slew rate, window and swing must be positive")
         if not (self.tau >= 0 and self.parasitic >= 0):
             raise ValueError("tau and the parasitic capacitance must not be negative")
+        if not math.isfinite(self.offset):
+            raise ValueError("the OTA offset must be finite")
 
     @property
     def k(self):
@@ -84,19 +87,26 @@ class Integrator:
         return finite_gain(self.k, self.gain, self.parasitic / self.integrating)
 
     def stepper(self):
-        """step(x, drive) -> the settled and clipped output one clock later."""
+        """step(x, drive, before, after) -> the settled and clipped output one clock later.
+
+        before and after are the OTA's input error (offset and flicker, with the chopper's
+        sign) while x was held and during this transfer. The output carries that error on
+        top of the charge of Ci, and the transfer adds it to the drive:
+
+            x[n+1] = alpha (x[n] - before) + k_eff (drive + after) + after
+        """
         alpha, k_eff = self.coefficients()
         tau, slew_rate, window, swing = self.tau, self.slew_rate, self.window, self.swing
 
-        def step(x, drive):
-            target = alpha * x + k_eff * drive
+        def step(x, drive, before=0.0, after=0.0):
+            target = alpha * (x - before) + k_eff * (drive + after) + after
             settled = target - settling_error(target - x, tau, slew_rate, window)
             return min(swing, max(-swing, settled))
 
         return step
 
-    def step(self, x, drive):
-        return self.stepper()(x, drive)
+    def step(self, x, drive, before=0.0, after=0.0):
+        return self.stepper()(x, drive, before, after)
 
 
 # SUMMER AND COMPARATOR
@@ -210,6 +220,7 @@ class Modulator:
     noise: Noise = Noise()
     full_scale: float = FULL_SCALE     # differential reference, V
     clock: float = CLOCK               # Hz
+    chop: bool = True                  # chop pin, high by default
 
 
 def ideal(counts=None):
@@ -321,16 +332,29 @@ def _finite(sequence, name):
     return values
 
 
+class Sequences(NamedTuple):
+    referred: np.ndarray   # kT/C and ota1's white noise at the input, V
+    flicker: np.ndarray    # ota1's flicker at its own input, V
+    second: np.ndarray     # ota2's white noise at integrator 2's input, V
+    decision: np.ndarray   # at the comparator input, V
+
+
 def noise_sequences(parameters, count, seed):
-    """Input, second-integrator and decision noise of one run, each from its own seeded stream."""
+    """The noise of one run, each part from its own seeded stream."""
     noise = parameters.noise
     ktc, sampled, flicker, second, decision = (
         np.random.default_rng(stream) for stream in np.random.SeedSequence(seed).spawn(5))
     referred = (ktc_noise(parameters.first.sampling, noise.temperature, count, ktc)
-                + sampled_noise(noise.ota1_sampled, count, sampled)
-                + flicker_noise(noise.ota1_flicker, count, flicker))
-    return (referred, white_noise(noise.ota2, count, second),
-            white_noise(parameters.comparator.noise, count, decision))
+                + sampled_noise(noise.ota1_sampled, count, sampled))
+    return Sequences(referred, flicker_noise(noise.ota1_flicker, count, flicker),
+                     white_noise(noise.ota2, count, second), white_noise(parameters.comparator.noise, count, decision))
+
+
+def chop_signs(count, chop=True):
+    """Sign of ota1's chopper in phase 2 of each cycle: +1 -1 +1 ... with chop high, else +1."""
+    if not chop:
+        return np.ones(count)
+    return np.where(np.arange(count) % 2 == 0, 1.0, -1.0)
 
 
 class Run(NamedTuple):
@@ -339,24 +363,37 @@ class Run(NamedTuple):
     x2: np.ndarray
 
 
-def simulate(parameters, u, seed=0):
+def simulate(parameters, u, seed=0, reset=None):
     """Closed-loop run over the input samples u (V) from empty integrators.
 
         y[n]    = (C0 u[n] + C1 x1[n] + C2 x2[n]) / (C0 + C1 + C2 + Cpar) + offset,   v[n] = sign(y[n])
-        x1[n+1] = x1[n] + k1 (u[n] - v[n] FS)
-        x2[n+1] = x2[n] + k2 x1[n]
+        x1[n+1] = x1[n] + k1 (u[n] - v[n] FS + c[n] e1[n])  + the output terms of e1
+        x2[n+1] = x2[n] + k2 (x1[n] + e2)                    + the output term of e2
 
-    Each integrator step carries its own leak, settling, slewing and clipping. Input-referred
-    noise joins u in integrator 1 only, because the summer's path to the comparator is shaped
-    by the loop.
+    Each integrator step carries its own leak, settling, slewing and clipping. kT/C and white
+    noise join u in integrator 1 only, because the summer's path to the comparator is shaped
+    by the loop. e1 is ota1's offset plus its flicker, and c[n] the chopper's sign (chop_signs),
+    so with chop high e1 reaches x1 as a square at fs/2. e2 is ota2's offset.
+
+    reset[n] true is rst high for cycle n: both integrators lose the charge of Ci, so x1[n+1]
+    and x2[n+1] hold only their OTA's own error, and the reading starts with decision n+1.
     """
     u = _finite(u, "u")
     count = len(u)
-    input_noise, second_noise, decision_noise = noise_sequences(parameters, count, seed)
-    drive = (u + input_noise).tolist()
-    second_noise = second_noise.tolist()
-    decision_noise = decision_noise.tolist()
+    if reset is None:
+        reset = np.zeros(count, dtype=bool)
+    reset = np.asarray(reset)
+    if reset.shape != (count,) or not set(np.unique(reset).tolist()) <= {0, 1}:
+        raise ValueError("reset must hold one true or false value for each input sample")
+
+    noise = noise_sequences(parameters, count, seed)
+    drive = (u + noise.referred).tolist()
+    first_error = (chop_signs(count, parameters.chop) * (parameters.first.offset + noise.flicker)).tolist()
+    second_error = parameters.second.offset
+    second_noise = noise.second.tolist()
+    decision_noise = noise.decision.tolist()
     samples = u.tolist()
+    resets = reset.astype(bool).tolist()
 
     summer = parameters.summer
     w0, w1, w2 = summer.c0 / summer.total, summer.c1 / summer.total, summer.c2 / summer.total
@@ -364,15 +401,56 @@ def simulate(parameters, u, seed=0):
     reference = parameters.full_scale
     first = parameters.first.stepper()
     second = parameters.second.stepper()
+    first_swing, second_swing = parameters.first.swing, parameters.second.swing
 
     bits, x1s, x2s = [0.0] * count, [0.0] * count, [0.0] * count
     x1 = x2 = 0.0
+    held1 = held2 = 0.0
     for n in range(count):
         y = w0 * samples[n] + w1 * x1 + w2 * x2 + offset + decision_noise[n]
         v = 1.0 if y >= 0.0 else -1.0
         bits[n], x1s[n], x2s[n] = v, x1, x2
-        x1, x2 = first(x1, drive[n] - v * reference), second(x2, x1 + second_noise[n])
+        if resets[n]:
+            x1, x2 = clip(first_error[n], first_swing), clip(second_error, second_swing)
+        else:
+            x1, x2 = (first(x1, drive[n] - v * reference, held1, first_error[n]),
+                      second(x2, x1 + second_noise[n], held2, second_error))
+        held1, held2 = first_error[n], second_error
     return Run(np.array(bits), np.array(x1s), np.array(x2s))
+
+
+# INCREMENTAL READING
+
+class Reading(NamedTuple):
+    value: float      # decoded, fraction of full scale
+    error: float      # value minus the input, fraction of full scale
+    bits: np.ndarray  # the count bits after the reset
+
+
+def incremental_reading(parameters, level, count=256, warmup=16, seed=0):
+    """One incremental reading of a DC input (fraction of full scale) after a one-cycle reset.
+
+    The loop runs free for warmup cycles, so that the reset has charge to clear, and the
+    chopper's phase at the start of the reading follows the parity of warmup.
+    """
+    if not (math.isfinite(level) and abs(level) < 1):
+        raise ValueError(f"the input must lie inside full scale, got {level}")
+    if count < 2 or warmup < 0:
+        raise ValueError("a reading needs at least 2 cycles and a warm-up of 0 or more")
+    total = warmup + 1 + count
+    reset = np.zeros(total, dtype=bool)
+    reset[warmup] = True
+    run = simulate(parameters, np.full(total, level * parameters.full_scale), seed, reset)
+    bits = run.bits[warmup + 1:]
+    value = incremental_mean(bits)
+    return Reading(value, value - level, bits)
+
+
+def second_offset_error(offset, k1, count, full_scale=FULL_SCALE):
+    """Reading error that ota2's offset leaves: 2 e2 / (k1 (N - 1)), as a fraction of full scale."""
+    if not (k1 > 0 and count >= 2):
+        raise ValueError("need k1 > 0 and at least 2 cycles")
+    return 2 * offset / (k1 * (count - 1)) / full_scale
 
 
 def replay_first_integrator(parameters, u, bits, x1_start):

@@ -209,6 +209,127 @@ def test_seeded_runs_repeat_and_seeds_differ():
     assert not np.array_equal(first.x1, other.x1)
 
 
+# OFFSETS AND CHOPPING
+
+def with_offsets(parameters, first=0.0, second=0.0, chop=True):
+    return replace(parameters, chop=chop, first=replace(parameters.first, offset=first),
+                   second=replace(parameters.second, offset=second))
+
+
+def test_step_carries_the_ota_error_at_input_and_output():
+    integrator = model.Integrator(2e-12, 12e-12)
+    assert integrator.step(0.1, 0.2, 0.003, -0.003) == pytest.approx(0.097 + 0.197 / 6 - 0.003, rel=1e-12)
+    assert integrator.step(0.1, 0.2, -0.003, 0.003) == pytest.approx(0.103 + 0.203 / 6 + 0.003, rel=1e-12)
+    assert integrator.step(0.1, 0.2) == integrator.step(0.1, 0.2, 0.0, 0.0) == pytest.approx(0.1 + 0.2 / 6)
+    with pytest.raises(ValueError):
+        model.Integrator(2e-12, 12e-12, offset=math.nan)
+
+
+def test_chop_signs():
+    assert model.chop_signs(5).tolist() == [1, -1, 1, -1, 1]
+    assert model.chop_signs(3, chop=False).tolist() == [1, 1, 1]
+
+
+def test_held_in_reset_the_outputs_show_only_the_ota_errors():
+    u = np.zeros(8)
+    reset = np.ones(8, dtype=bool)
+    chopped = model.simulate(with_offsets(model.ideal(), 2e-3, -5e-3), u, reset=reset)
+    assert chopped.x1[1:].tolist() == pytest.approx([2e-3, -2e-3, 2e-3, -2e-3, 2e-3, -2e-3, 2e-3], abs=1e-15)
+    assert chopped.x2[1:] == pytest.approx(np.full(7, -5e-3), abs=1e-15)
+    steady = model.simulate(with_offsets(model.ideal(), 2e-3, -5e-3, chop=False), u, reset=reset)
+    assert steady.x1[1:] == pytest.approx(np.full(7, 2e-3), abs=1e-15)
+
+
+def test_chopping_removes_ota1_offset_from_the_mean():
+    level = 0.3
+    u = np.full(20000, level * FS)
+    # 6 mV is 0.01 of full scale
+    for offset in [6e-3, -6e-3]:
+        plain = model.simulate(with_offsets(model.ideal(), offset, chop=False), u)
+        assert np.mean(plain.bits) == pytest.approx(level + offset / FS, abs=2e-4)
+        chopped = model.simulate(with_offsets(model.ideal(), offset), u)
+        assert np.mean(chopped.bits) == pytest.approx(level, abs=2e-4)
+
+    # the loop shapes ota2's offset away in a free-running mean
+    second = model.simulate(with_offsets(model.ideal(), second=6e-3), u)
+    assert np.mean(second.bits) == pytest.approx(level, abs=2e-4)
+
+
+def test_chopping_moves_ota1_flicker_out_of_band():
+    noise = model.Noise(ota1_flicker=model.flicker_coefficient(100e-6))
+    tone = model.sine(-3, model.TONE_BIN, model.RECORD)
+    plain = replace(model.ideal(), noise=noise, chop=False)
+    chopped = replace(plain, chop=True)
+    plain_snr = model.spectrum(model.simulate(plain, tone, seed=2).bits, model.TONE_BIN).snr_db
+    chopped_snr = model.spectrum(model.simulate(chopped, tone, seed=2).bits, model.TONE_BIN).snr_db
+    assert plain_snr < 80
+    assert chopped_snr > plain_snr + 20
+
+
+# RESET
+
+def test_reset_restarts_the_loop_from_empty_integrators():
+    level, warmup, count = 0.37, 37, 200
+    reset = np.zeros(warmup + 1 + count, dtype=bool)
+    reset[warmup] = True
+    run = model.simulate(model.ideal(), np.full(len(reset), level * FS), reset=reset)
+    fresh = model.simulate(model.ideal(), np.full(count, level * FS))
+    assert abs(run.x1[warmup]) > 0 and abs(run.x2[warmup]) > 0
+    assert run.x1[warmup + 1] == 0.0 and run.x2[warmup + 1] == 0.0
+    assert np.array_equal(run.bits[warmup + 1:], fresh.bits)
+    assert np.array_equal(run.x2[warmup + 1:], fresh.x2)
+
+
+def test_reset_must_match_the_input():
+    with pytest.raises(ValueError):
+        model.simulate(model.ideal(), np.zeros(10), reset=np.zeros(9, dtype=bool))
+    with pytest.raises(ValueError):
+        model.simulate(model.ideal(), np.zeros(3), reset=[0, 2, 1])
+
+
+# INCREMENTAL READING
+
+@pytest.mark.parametrize("level", [-0.9, -0.5, 0.1, 0.5, 0.9])
+def test_incremental_reading_of_the_ideal_loop(level):
+    reading = model.incremental_reading(model.ideal(), level)
+    assert len(reading.bits) == 256
+    # 0.46 x 24 x 2 / (256 x 255)
+    assert abs(reading.error) < 3.4e-4
+    assert reading.value == pytest.approx(level + reading.error, abs=1e-15)
+
+
+@pytest.mark.parametrize("level", [-0.5, 0.1, 0.5])
+def test_ota2_offset_in_a_reading_against_its_formula(level):
+    clean = model.incremental_reading(model.ideal(), level).error
+    for offset in [0.05, -0.05]:
+        expected = model.second_offset_error(offset, 1 / 6, 256)
+        assert expected == pytest.approx(12 * offset / FS / 255, rel=1e-12)
+        error = model.incremental_reading(with_offsets(model.ideal(), second=offset), level).error
+        assert error - clean == pytest.approx(expected, rel=0.1)
+
+
+@pytest.mark.parametrize("warmup", [16, 17])
+def test_ota1_offset_in_a_reading_needs_the_chopper(warmup):
+    # 3 mV is 0.5 % of full scale
+    for offset in [3e-3, -3e-3]:
+        plain = model.incremental_reading(with_offsets(model.ideal(), offset, chop=False), 0.5, warmup=warmup)
+        assert plain.error == pytest.approx(offset / FS, rel=0.1)
+        chopped = model.incremental_reading(with_offsets(model.ideal(), offset), 0.5, warmup=warmup)
+        assert abs(chopped.error) < 3.4e-4
+
+
+def test_incremental_reading_refuses_impossible_requests():
+    for level in [1.0, -1.2, math.nan]:
+        with pytest.raises(ValueError):
+            model.incremental_reading(model.ideal(), level)
+    with pytest.raises(ValueError):
+        model.incremental_reading(model.ideal(), 0.5, count=1)
+    with pytest.raises(ValueError):
+        model.incremental_reading(model.ideal(), 0.5, warmup=-1)
+    with pytest.raises(ValueError):
+        model.second_offset_error(1e-3, 0.0, 256)
+
+
 # SPECTRUM
 
 def test_spectrum_of_a_sine_in_white_noise():
