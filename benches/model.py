@@ -13,6 +13,15 @@ AMPLITUDE_DBFS = -3.0
 SEEDS = range(8)  # the 128 in-band bins of one record leave SNDR about 0.8 dB apart between seeds
 SWEEP_DBFS = (-100, -90, -80, -70, -60, -50, -40, -30, -20, -10, -6, -3, -1)
 
+# INCREMENTAL READINGS
+# The offsets are mean -+ 3 sigma of the 30-sample mismatch runs at tt: ota1_offset (-0.04 and
+# 0.24 mV) and ota2_offset (0.025 and 1.489 mV). Two warm-ups give both phases of the chopper.
+READING_CYCLES = 256
+READING_LEVELS = (-0.9, -0.5, -0.1, 0.1, 0.5, 0.9)
+OTA1_OFFSETS = (-0.75e-3, 0.67e-3)
+OTA2_OFFSETS = (-4.44e-3, 4.49e-3)
+WARMUPS = (16, 17)
+
 
 def block_parameters(context):
     """Every block figure the model takes, from runs at this corner."""
@@ -95,6 +104,18 @@ def sndr(loop, amplitude_dbfs):
             10 * math.log10(distortion / signal) if distortion > 0 else None, peak_x1)
 
 
+def reading_errors(loop, level):
+    """Reading errors at one DC level over every pair of offsets and both chopper phases."""
+    errors = []
+    for first in OTA1_OFFSETS:
+        for second in OTA2_OFFSETS:
+            parameters = dataclasses.replace(loop, first=dataclasses.replace(loop.first, offset=first),
+                                             second=dataclasses.replace(loop.second, offset=second))
+            errors += [model.incremental_reading(parameters, level, READING_CYCLES, warmup).error
+                       for warmup in WARMUPS]
+    return np.array(errors)
+
+
 def main():
     context = Context()
     parameters = block_parameters(context)
@@ -110,6 +131,7 @@ def main():
         print(measure.figure_line("thd_db", thd_db))
     print(measure.figure_line("model_x1_peak_pct", peak_x1 / loop.full_scale * 100))
     print(measure.figure_line("sndr_db", sndr_db))
+    print(measure.figure_line("sndr_chop_low_db", sndr(dataclasses.replace(loop, chop=False), AMPLITUDE_DBFS)[0]))
 
     # AMPLITUDE SWEEP
     curve = [sndr(loop, amplitude)[0] for amplitude in SWEEP_DBFS]
@@ -118,6 +140,16 @@ def main():
     peak, span = model.dynamic_range(SWEEP_DBFS, curve)
     print(measure.figure_line("peak_sndr_db", peak))
     print(measure.figure_line("dynamic_range_db", span))
+
+    # INCREMENTAL READINGS
+    share = model.second_offset_error(max(map(abs, OTA2_OFFSETS)), loop.first.k, READING_CYCLES, loop.full_scale)
+    print(measure.figure_line("ota2_offset_share_pct", share * 100))
+    worst = 0.0
+    for level in READING_LEVELS:
+        errors = reading_errors(loop, level)
+        print(f"reading {level:+g}: error {errors.min() * 100:+.4f} to {errors.max() * 100:+.4f} % of full scale")
+        worst = max(worst, float(np.max(np.abs(errors))))
+    print(measure.figure_line("incremental_error_pct", worst * 100))
 
 
 if __name__ == "__main__":

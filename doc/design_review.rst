@@ -246,8 +246,9 @@ stands in signoff/pending under its key until its run exists.
      - Medium
      - ota2's offset from a 30-sample mismatch run enters the incremental budget, and ota2 is
        chopped with ota1 if its share passes 0.03 %.
-     - Not built yet: the ota2 offset run and a model run of the reading over those offsets
-       (signoff/pending, ``ota2_offset``).
+     - The ``ota2_offset`` stretch row (30 samples at tt) gives -4.44 to +4.49 mV, a share of
+       0.035 %, so ota2 is to be chopped (signoff/pending, ``ota2_chopper``). The model bench
+       prints the reading error over those offsets (``incremental_error_pct``).
    * - 22
      - With the sequencer simulated at tt only, the release of rst against ph2, ph2d and ph1
        is never exercised slow or fast, and the bridge of the logic puts an ideal edge on rst.

@@ -309,3 +309,13 @@ Each entry gives what failed, the cause and the fix.
 - What: in the same CI the model bench stopped at ss_cold: "the decisions do not change once from 0 to 1 along the ramp (3 changes)".
 - Cause: while the supply ramps up, before clk runs, phc opened the latch gates once while phs still held the StrongARM idle, so d kept its reset value for an input of +0.93 mV. The offset measurement took that pulse as the ramp's first decision.
 - Fix: the offset measurement counts only evaluations after clk first rises, and the bench saves clk for it; a test record with such a pulse gives its known trip point.
+
+## Reset bench measured nothing
+- What: the first int2_reset deck printed no figure, and ngspice refused every `at=` of its measurements ("RHS invalid").
+- Cause: a .control section cannot read .param values, so instants written as `{treset - 2n}` do not exist there.
+- Fix: the deck rebuilds its instants with `let` from the same numbers and passes them as `$&name`.
+
+## ota2 offset too large for an incremental reading
+- What: the 30-sample ota2_offset run at tt gives -4.44 to +4.49 mV (mean -+3 sigma, sigma 1.49 mV), six times the spread of ota1. In a reading of 256 cycles 4.49 mV leaves 2 e2 / (k1 (N - 1)) = 0.035 % of full scale, over the 0.03 % share that ota2 may take.
+- Cause: ota2's pair is 16 um x 1 um and its sinks 47.2 um x 4 um, sized for 20 uA and a light load, not for matching.
+- Fix: ota2 is to be chopped in the same gap as ota1. It is not built yet and stands on signoff/pending (`ota2_chopper`).
