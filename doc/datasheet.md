@@ -27,6 +27,12 @@ phase 2 the top plates of Cs1 join the virtual grounds of ota1, and on ph2d the 
 move to refp or refn by the bit. Integrator 2 takes x1 on Cs2 in phase 1 and adds k2 x1 in
 phase 2.
 
+For an incremental reading the integrators are reset. While rst is high, integrator 2 shorts
+x2p to x2n and vgp to vgn, so Ci2 loses its differential charge and each side keeps its common
+mode. rst rises on a rising clock edge and stays high for one whole period, and the first phase
+1 after it falls starts the conversion. The top cell has no rst pin yet, so the modulator holds
+its rst net low and rstb high with the kit's tie cells (sg13g2_tielo, sg13g2_tiehi).
+
 | Coefficient | Value | Capacitors |
 |---|---|---|
 | k1 | 1/6 | Cs1 : Ci1 = 4 : 24 units of 0.5 pF per side |
@@ -40,7 +46,7 @@ phase 2.
 | bias | cascoded beta-multiplier reference with an rppd resistor and a start-up branch; OTA bias and cascode gates; vcm = vdd/2 from an rppd divider, and vcmi one input-pair |Vgs| below a replica of the OTA fold node; a power-down input pd, tied low in the modulator |
 | clkgen | two-phase non-overlapping clock with delayed phases and complements, and the comparator clocks: phc opens the latch gates from ph1 falling to ph2 rising, phs strobes the StrongARM from ph1 falling to ph2d rising |
 | ota1, ota2 | fully differential folded-cascode OTAs with PMOS input pairs |
-| int1_sc, int2_sc | capacitor arrays, switches, DAC drivers (int1_sc) and switched-capacitor common-mode feedback |
+| int1_sc, int2_sc | capacitor arrays, switches, DAC drivers (int1_sc), switched-capacitor common-mode feedback and the reset switches (int2_sc) |
 | summer | passive capacitive summer with its reset switches |
 | comparator | StrongARM latch with kickback-balance capacitors, buffered outputs and a NAND SR latch |
 
@@ -82,6 +88,40 @@ extracted integrator 1 (see Offset below) that the model leaves out; the peaks s
 within 3.2 %. The CPU time of a whole-modulator run stays above its 10-minute budget, at 18 to
 20 CPU-minutes inside the CI run beside seven other runs and 17.0 CPU-minutes for `make convert`
 alone on the machine, and is on signoff/pending.
+
+## Integrator 2 reset
+
+Two switches of int2_sc carry the reset. An NMOS of 2 um x 0.25 um with a PMOS of 2 um x
+0.13 um on rstb joins x2p to x2n, and an NMOS of 1 um x 0.13 um joins vgp to vgn. The NMOS
+carries the output short at ss_cold, where vcm is 0.54 V and the PMOS is almost off, and gives
+9.7 kOhm there (3.2 kOhm for the virtual-ground switch at vcmi). Off, with the outputs 0.28 V
+apart, the pair leaks 0.12 nA at ff_hot, which lowers ota2's gain by about 0.3 %.
+A short across each Ci2 is not used, because it would tie ota2's inputs (vcmi) to its outputs
+(vcm) and take the pair out of saturation.
+
+The int2_reset bench (`signoff sim signoff/modulator.toml int2_reset --corner tt`) drives
+integrator 2 with its bias, the clock generator and the summer as load. x1 steps to +0.4 V,
+three cycles of integration take x2 to +0.3 V, and rst is then high for one period. x1 stays
+up through the reset, so Cs2 also dumps its charge into the shorted integrator in the reset's
+own phase 2. The figures below come from `signoff sim` runs of that bench on the schematic.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| x2 before the reset (mV) | 298.6 | 298.8 | 298.4 | |
+| \|x2p - x2n\| at the end of the reset (mV) | 8e-10 | 2e-9 | 9e-11 | 1 |
+| \|vgp - vgn\| at the end of the reset (mV) | 4e-9 | 2e-9 | 1e-9 | 1 |
+| from rst rising to x2 within 1 mV (ns) | 16.2 | 77.1 | 9.9 | |
+| last entry into 1 mV, after the Cs2 dump (ns from rst rising) | 514.6 | 535.6 | 511.3 | one period, 976.6 |
+| shift of the x2 / virtual-ground common mode (mV) | 0.21 / 0.16 | 0.13 / 0.10 | 0.27 / 0.28 | 5 |
+| x2 sampled in the first phase 1 after the release (uV) | 0.10 | 0.04 | -0.13 | |
+
+The schematic is symmetric, so the shorted sides end equal and the charge of the switches at
+release goes to the common mode only. A mismatch run of the bench has not been made, so the
+residual that mismatched switches leave is not known yet.
+
+With rst low the int2_loop margins are 81.9 / 77.7 deg at tt, 88.5 / 78.3 deg at ss_cold and
+79.8 / 75.5 deg at ff_hot (differential / common mode), against 81.8 / 77.7, 88.5 / 78.3 and
+79.7 / 75.5 deg without the reset switches.
 
 ## Offset
 
@@ -186,6 +226,13 @@ comparator's trip point, referred to its input, had a mean of 2.3 mV and a sigma
 29 samples (from -9.0 to +14.9 mV); the 30th sample tripped outside the +-16 mV ramp and gave
 no figure. The integrator-1 step on the extracted int1 settled in 68.6 to 73.9 ns over the 27
 samples that ran before the run was stopped for lack of time. Neither has been repeated since.
+
+The ota2_offset bench puts ota2 in the same DC feedback set-up as ota1_offset. Its stretch
+row runs 30 fixed-seed samples at tt (`signoff sim signoff/modulator.toml ota2_offset --corner
+tt`), and gave a mean of +0.025 mV and a sigma of 1.49 mV, from -2.05 to +2.99 mV (-4.44 to
++4.49 mV at mean -+3 sigma). In a reading of N = 256 cycles an ota2 offset e2 leaves
+2 e2 / (k1 (N - 1)) of full scale, where no loop shapes it. For 4.49 mV that is 0.035 %, over
+the 0.03 % that ota2 may take, so ota2 must be chopped with ota1. That chopper is not built yet.
 
 The noise figure is an estimate, since ngspice has no periodic noise analysis. The OTA part is
 the .noise of ota1 in its phase-2 network at the virtual grounds, with the part below 1 kHz
