@@ -68,6 +68,16 @@ runs the extracted cell alone with the gate capacitance of both OTAs on its line
 
 ![Bias layout](doc/plots/bias_layout.png)
 
+## Integrator 2 reset
+
+For incremental readings, rst high shorts x2p to x2n and vgp to vgn, so Ci2 loses its
+differential charge and both sides keep their common mode. In the int2_reset bench (schematic)
+x2 falls from 0.3 V to within 1 mV in 77 ns at ss_cold, and the whole reset, with the charge
+that Cs2 dumps in its phase 2, is over 536 ns after rst rises, inside the one period that rst is
+held. The top cell has no rst pin yet, so kit tie cells hold the net low. ota2's offset spreads
+to -4.44 to +4.49 mV (mean -+3 sigma of 30 samples at tt), too much for a 256-cycle reading, so
+ota2 is to be chopped with ota1 (doc/datasheet.md, Integrator 2 reset and Mismatch).
+
 ## Results
 
 The figures below come from the `signoff run` of a clean-clone `.ci/run` on 2026-12-24
@@ -120,6 +130,12 @@ Newton iterations at tt, ss_cold and ff_hot), against the 8 of the budget: doc/s
 records every lever measured, the looser truncation tolerance that stalled, and why a failed
 solve ends a run. The DC sweep of held-out inputs on record (doc/dc_sweep.md) was made with that
 looser tolerance, not with the landed recipe; both stay on signoff/pending.
+
+The model rows above were made before the modes. The model now follows the chop pin, whose
+default is high, and ota1's chopper moves its flicker out of band: `signoff sim` runs of the
+model bench give 94.1, 95.4 and 92.6 dB at tt, ss_cold and ff_hot, against 92.6, 93.7 and 91.2
+dB with chop low. The circuit does not have the chopper yet, so these are the model's figures
+for the chopped design (doc/datasheet.md, Model).
 
 ![Model output spectrum at -3 dBFS](doc/plots/model_spectrum.png)
 

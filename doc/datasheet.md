@@ -172,6 +172,46 @@ node. The capacitor counts and sizes are read from the netlist that the bench si
 changed array moves the model. ota2's noise is left out, because it enters after the first
 integrator and is shaped by the loop.
 
+Each OTA can carry an input-referred offset, and the model holds the three mode pins' effects
+on the loop:
+- Chop (high by default) flips the sign of ota1's offset and flicker in every cycle. The
+  error is added to the drive of integrator 1 with that sign, and it also sits on x1 itself, so
+  with chop high x1 carries a square at fs/2 of the offset's size that the loop does not
+  integrate. ota2 is not chopped in the model.
+- A cycle with rst high leaves both integrators without the charge of Ci, so each output holds
+  only its OTA's own error, and the next decision is the first bit of a reading.
+- An incremental reading runs the loop free for a few cycles, resets it for one cycle, decodes
+  the next N = 256 bits with the two cascaded accumulators (measure.incremental_mean) and gives
+  the error against the DC input.
+
+The model bench prints the -3 dBFS SNDR with chop high (sndr_db) and low (sndr_chop_low_db).
+With chop high the flicker of ota1 moves to fs/2, so the rows rise by 1.4 to 1.7 dB. These are
+`signoff sim` runs of the model bench, made one deck at a time, on the integrator 2 with its
+reset switches. The reset switches load x2 a little, so ota2's time constant rose from 6.90 to
+6.97 ns at tt (9.53 to 9.59 ns at ss_cold, 6.09 to 6.16 ns at ff_hot) and its slew rate fell by
+about 1 %, while ota1's figures moved by at most 0.3 %.
+
+| Model SNDR at -3 dBFS (dB) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| before the modes (no chop in the model) | 92.59 | 93.68 | 91.23 |
+| chop high, the default | 94.08 | 95.41 | 92.59 |
+| chop low | 92.58 | 93.67 | 91.24 |
+
+Note that the chopper of ota1 is modelled here ahead of the circuit, which does not have it yet
+(signoff/pending, `chopped_noise`). The stretch row of 95 dB is met only at ss_cold.
+
+The same bench runs incremental readings at -0.9, -0.5, -0.1, +0.1, +0.5 and +0.9 of full scale
+with every pair of ota1 offsets (-0.75 and +0.67 mV, chopped) and ota2 offsets (-4.44 and
++4.49 mV, not chopped), the mean -+3 sigma of the two mismatch runs at tt, in both phases of
+the chopper. The worst error (incremental_error_pct) is 0.061 % of full scale at tt, 0.074 % at
+ss_cold and 0.061 % at ff_hot, against the 0.1 % of the incremental rows. At -0.5 and +0.5 it
+is at most 0.043 %. About 0.034 % of it is the quantization bound of a 256-cycle reading, and
+ota2's offset adds up to 0.035 %. The extracted integrator 1 has a further input offset of
+-0.18 mV (see Offset), which no chopper removes and which the model leaves out. It would add
+-0.031 %, which takes the worst reading at +0.9 of full scale to -0.104 % at ss_cold while
+-0.5 and +0.5 stay within 0.074 %. Chopping ota2 and routing ph1 evenly in integrator 1 both
+remove most of that.
+
 The model bench (`make model CORNER=tt`) measures the parameters at the corner, prints them,
 then runs 2^17 samples of a -3 dBFS tone in bin 37 (289 Hz, so that its second and third
 harmonics fall in the 1 kHz band) with a 7-term Blackman-Harris window, and averages signal and
