@@ -121,7 +121,8 @@ residual that mismatched switches leave is not known yet.
 
 With rst low the int2_loop margins are 81.9 / 77.7 deg at tt, 88.5 / 78.3 deg at ss_cold and
 79.8 / 75.5 deg at ff_hot (differential / common mode), against 81.8 / 77.7, 88.5 / 78.3 and
-79.7 / 75.5 deg without the reset switches.
+79.7 / 75.5 deg without the reset switches. int1_step, whose load includes integrator 2, still
+settles in 74.3, 106.2 and 58.1 ns at tt, ss_cold and ff_hot (`signoff sim` runs).
 
 ## Offset
 
