@@ -45,10 +45,11 @@ xbnmp botn ph2db vcm vdd sg13_lv_pmos w=4u l=0.13u
 * RESET
 * Each short joins the two sides, so both keep their common mode and the charge a switch
 * releases lands alike on both. Shorting each Ci2 instead would tie ota2's inputs to vcm.
-* The NMOS carries the output short at ss_cold, where the pmos is nearly off at vcm.
+* The NMOS carries the output short at ss_cold, where vcm is 0.54 V and the PMOS is nearly off.
+* At L 0.25u its vth is 0.40 V there, against 0.49 V at 0.13u (gm/ID table, ss_cold).
 xrstout outp rst outn vss sg13_lv_nmos w=2u l=0.25u ; 9.7 kOhm at vcm, ss_cold
-xrstoutp outp rstb outn vdd sg13_lv_pmos w=2u l=0.13u ; takes back part of the nmos charge at release; pair off 0.12 nA at 0.28 V, ff_hot
-xrstvg vgp rst vgn vss sg13_lv_nmos w=1u l=0.13u ; 3.2 kOhm at vcmi, ss_cold
+xrstoutp outp rstb outn vdd sg13_lv_pmos w=2u l=0.13u ; cancels part of the nmos charge at release
+xrstvg vgp rst vgn vss sg13_lv_nmos w=1u l=0.13u ; 0.78 V of drive at vcmi, 3.2 kOhm at ss_cold
 
 * COMMON-MODE FEEDBACK
 * Cr joins Cc during phase 1 and is recharged to vcm - vbn during phase 2.
