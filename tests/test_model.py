@@ -1,3 +1,4 @@
+import importlib.util
 import math
 from dataclasses import replace
 from pathlib import Path
@@ -316,6 +317,21 @@ def test_ota1_offset_in_a_reading_needs_the_chopper(warmup):
         assert plain.error == pytest.approx(offset / FS, rel=0.1)
         chopped = model.incremental_reading(with_offsets(model.ideal(), offset), 0.5, warmup=warmup)
         assert abs(chopped.error) < 3.4e-4
+
+
+def test_model_bench_reads_every_offset_pair_and_chopper_phase():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    errors = bench.reading_errors(model.ideal(), 0.5)
+    assert len(errors) == 8
+    assert np.max(np.abs(errors)) < 1e-3
+
+    # ota2's offsets alone, unshaped, set the spread: ota1 first, then ota2, then the warm-up
+    shift = model.second_offset_error(bench.OTA2_OFFSETS[1] - bench.OTA2_OFFSETS[0], 1 / 6, 256)
+    assert np.max(errors) - np.min(errors) == pytest.approx(shift, rel=0.2)
+    by_second = errors.reshape(2, 2, 2)
+    assert np.all(by_second[:, 1, :] > by_second[:, 0, :])
 
 
 def test_incremental_reading_refuses_impossible_requests():
