@@ -116,8 +116,13 @@ own phase 2. The figures below come from `signoff sim` runs of that bench on the
 | x2 sampled in the first phase 1 after the release (uV) | 0.10 | 0.04 | -0.13 | |
 
 The schematic is symmetric, so the shorted sides end equal and the charge of the switches at
-release goes to the common mode only. A mismatch run of the bench has not been made, so the
-residual that mismatched switches leave is not known yet.
+release goes to the common mode only. A 30-sample mismatch run of the bench at tt
+(`signoff sim signoff/modulator.toml int2_reset --corner tt --samples 30`) gives at most 0.32 mV
+for |x2p - x2n| and 3 nV for |vgp - vgn| at the end of the reset, common-mode shifts of at most
+0.33 mV, and the last entry into 1 mV 514.0 to 515.2 ns after rst rises. The first x2 sample
+after the release is then -2.9 to +4.3 mV (mean +0.18 mV, sigma 1.95 mV), which is mostly
+ota2's own offset on its output, as the model holds it. At the end of a 256-cycle reading such a
+start leaves about 24 x2[0] / (N (N - 1) / 2), under 0.001 % of full scale.
 
 With rst low the int2_loop margins are 81.9 / 77.7 deg at tt, 88.5 / 78.3 deg at ss_cold and
 79.8 / 75.5 deg at ff_hot (differential / common mode), against 81.8 / 77.7, 88.5 / 78.3 and
