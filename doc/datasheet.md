@@ -27,6 +27,12 @@ phase 2 the top plates of Cs1 join the virtual grounds of ota1, and on ph2d the 
 move to refp or refn by the bit. Integrator 2 takes x1 on Cs2 in phase 1 and adds k2 x1 in
 phase 2.
 
+For an incremental reading the integrators are reset. While rst is high, integrator 2 shorts
+x2p to x2n and vgp to vgn, so Ci2 loses its differential charge and each side keeps its common
+mode. rst rises on a rising clock edge and stays high for one whole period, and the first phase
+1 after it falls starts the conversion. The top cell has no rst pin yet, so the modulator holds
+its rst net low and rstb high with the kit's tie cells (sg13g2_tielo, sg13g2_tiehi).
+
 | Coefficient | Value | Capacitors |
 |---|---|---|
 | k1 | 1/6 | Cs1 : Ci1 = 4 : 24 units of 0.5 pF per side |
@@ -40,7 +46,7 @@ phase 2.
 | bias | cascoded beta-multiplier reference with an rppd resistor and a start-up branch; OTA bias and cascode gates; vcm = vdd/2 from an rppd divider, and vcmi one input-pair |Vgs| below a replica of the OTA fold node; a power-down input pd, tied low in the modulator |
 | clkgen | two-phase non-overlapping clock with delayed phases and complements, and the comparator clocks: phc opens the latch gates from ph1 falling to ph2 rising, phs strobes the StrongARM from ph1 falling to ph2d rising |
 | ota1, ota2 | fully differential folded-cascode OTAs with PMOS input pairs |
-| int1_sc, int2_sc | capacitor arrays, switches, DAC drivers (int1_sc) and switched-capacitor common-mode feedback |
+| int1_sc, int2_sc | capacitor arrays, switches, DAC drivers (int1_sc), switched-capacitor common-mode feedback and the reset switches (int2_sc) |
 | summer | passive capacitive summer with its reset switches |
 | comparator | StrongARM latch with kickback-balance capacitors, buffered outputs and a NAND SR latch |
 
@@ -82,6 +88,46 @@ extracted integrator 1 (see Offset below) that the model leaves out; the peaks s
 within 3.2 %. The CPU time of a whole-modulator run stays above its 10-minute budget, at 18 to
 20 CPU-minutes inside the CI run beside seven other runs and 17.0 CPU-minutes for `make convert`
 alone on the machine, and is on signoff/pending.
+
+## Integrator 2 reset
+
+Two switches of int2_sc carry the reset. An NMOS of 2 um x 0.25 um with a PMOS of 2 um x
+0.13 um on rstb joins x2p to x2n, and an NMOS of 1 um x 0.13 um joins vgp to vgn. The NMOS
+carries the output short at ss_cold, where vcm is 0.54 V and the PMOS is almost off, and gives
+9.7 kOhm there (3.2 kOhm for the virtual-ground switch at vcmi). Off, with the outputs 0.28 V
+apart, the pair leaks 0.12 nA at ff_hot, which lowers ota2's gain by about 0.3 %.
+A short across each Ci2 is not used, because it would tie ota2's inputs (vcmi) to its outputs
+(vcm) and take the pair out of saturation.
+
+The int2_reset bench (`signoff sim signoff/modulator.toml int2_reset --corner tt`) drives
+integrator 2 with its bias, the clock generator and the summer as load. x1 steps to +0.4 V,
+three cycles of integration take x2 to +0.3 V, and rst is then high for one period. x1 stays
+up through the reset, so Cs2 also dumps its charge into the shorted integrator in the reset's
+own phase 2. The figures below come from `signoff sim` runs of that bench on the schematic.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| x2 before the reset (mV) | 298.6 | 298.8 | 298.4 | |
+| \|x2p - x2n\| at the end of the reset (mV) | 8e-10 | 2e-9 | 9e-11 | 1 |
+| \|vgp - vgn\| at the end of the reset (mV) | 4e-9 | 2e-9 | 1e-9 | 1 |
+| from rst rising to x2 within 1 mV (ns) | 16.2 | 77.1 | 9.9 | |
+| last entry into 1 mV, after the Cs2 dump (ns from rst rising) | 514.6 | 535.6 | 511.3 | one period, 976.6 |
+| shift of the x2 / virtual-ground common mode (mV) | 0.21 / 0.16 | 0.13 / 0.10 | 0.27 / 0.28 | 5 |
+| x2 sampled in the first phase 1 after the release (uV) | 0.10 | 0.04 | -0.13 | |
+
+The schematic is symmetric, so the shorted sides end equal and the charge of the switches at
+release goes to the common mode only. A 30-sample mismatch run of the bench at tt
+(`signoff sim signoff/modulator.toml int2_reset --corner tt --samples 30`) gives at most 0.32 mV
+for |x2p - x2n| and 3 nV for |vgp - vgn| at the end of the reset, common-mode shifts of at most
+0.33 mV, and the last entry into 1 mV 514.0 to 515.2 ns after rst rises. The first x2 sample
+after the release is then -2.9 to +4.3 mV (mean +0.18 mV, sigma 1.95 mV), which is mostly
+ota2's own offset on its output, as the model holds it. At the end of a 256-cycle reading such a
+start leaves about 24 x2[0] / (N (N - 1) / 2), under 0.001 % of full scale.
+
+With rst low the int2_loop margins are 81.9 / 77.7 deg at tt, 88.5 / 78.3 deg at ss_cold and
+79.8 / 75.5 deg at ff_hot (differential / common mode), against 81.8 / 77.7, 88.5 / 78.3 and
+79.7 / 75.5 deg without the reset switches. int1_step, whose load includes integrator 2, still
+settles in 74.3, 106.2 and 58.1 ns at tt, ss_cold and ff_hot (`signoff sim` runs).
 
 ## Offset
 
@@ -131,6 +177,46 @@ comparator has its measured offset and, as its noise, the summer's reset noise o
 node. The capacitor counts and sizes are read from the netlist that the bench simulates, so a
 changed array moves the model. ota2's noise is left out, because it enters after the first
 integrator and is shaped by the loop.
+
+Each OTA can carry an input-referred offset, and the model holds the three mode pins' effects
+on the loop:
+- Chop (high by default) flips the sign of ota1's offset and flicker in every cycle. The
+  error is added to the drive of integrator 1 with that sign, and it also sits on x1 itself, so
+  with chop high x1 carries a square at fs/2 of the offset's size that the loop does not
+  integrate. ota2 is not chopped in the model.
+- A cycle with rst high leaves both integrators without the charge of Ci, so each output holds
+  only its OTA's own error, and the next decision is the first bit of a reading.
+- An incremental reading runs the loop free for a few cycles, resets it for one cycle, decodes
+  the next N = 256 bits with the two cascaded accumulators (measure.incremental_mean) and gives
+  the error against the DC input.
+
+The model bench prints the -3 dBFS SNDR with chop high (sndr_db) and low (sndr_chop_low_db).
+With chop high the flicker of ota1 moves to fs/2, so the rows rise by 1.4 to 1.7 dB. These are
+`signoff sim` runs of the model bench, made one deck at a time, on the integrator 2 with its
+reset switches. The reset switches load x2 a little, so ota2's time constant rose from 6.90 to
+6.97 ns at tt (9.53 to 9.59 ns at ss_cold, 6.09 to 6.16 ns at ff_hot) and its slew rate fell by
+about 1 %, while ota1's figures moved by at most 0.3 %.
+
+| Model SNDR at -3 dBFS (dB) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| before the modes (no chop in the model) | 92.59 | 93.68 | 91.23 |
+| chop high, the default | 94.08 | 95.41 | 92.59 |
+| chop low | 92.58 | 93.67 | 91.24 |
+
+Note that the chopper of ota1 is modelled here ahead of the circuit, which does not have it yet
+(signoff/pending, `chopped_noise`). The stretch row of 95 dB is met only at ss_cold.
+
+The same bench runs incremental readings at -0.9, -0.5, -0.1, +0.1, +0.5 and +0.9 of full scale
+with every pair of ota1 offsets (-0.75 and +0.67 mV, chopped) and ota2 offsets (-4.44 and
++4.49 mV, not chopped), the mean -+3 sigma of the two mismatch runs at tt, in both phases of
+the chopper. The worst error (incremental_error_pct) is 0.061 % of full scale at tt, 0.074 % at
+ss_cold and 0.061 % at ff_hot, against the 0.1 % of the incremental rows. At -0.5 and +0.5 it
+is at most 0.043 %. About 0.034 % of it is the quantization bound of a 256-cycle reading, and
+ota2's offset adds up to 0.035 %. The extracted integrator 1 has a further input offset of
+-0.18 mV (see Offset), which no chopper removes and which the model leaves out. It would add
+-0.031 %, which takes the worst reading at +0.9 of full scale to -0.104 % at ss_cold while
+-0.5 and +0.5 stay within 0.074 %. Chopping ota2 and routing ph1 evenly in integrator 1 both
+remove most of that.
 
 The model bench (`make model CORNER=tt`) measures the parameters at the corner, prints them,
 then runs 2^17 samples of a -3 dBFS tone in bin 37 (289 Hz, so that its second and third
@@ -186,6 +272,13 @@ comparator's trip point, referred to its input, had a mean of 2.3 mV and a sigma
 29 samples (from -9.0 to +14.9 mV); the 30th sample tripped outside the +-16 mV ramp and gave
 no figure. The integrator-1 step on the extracted int1 settled in 68.6 to 73.9 ns over the 27
 samples that ran before the run was stopped for lack of time. Neither has been repeated since.
+
+The ota2_offset bench puts ota2 in the same DC feedback set-up as ota1_offset. Its stretch
+row runs 30 fixed-seed samples at tt (`signoff sim signoff/modulator.toml ota2_offset --corner
+tt`), and gave a mean of +0.025 mV and a sigma of 1.49 mV, from -2.05 to +2.99 mV (-4.44 to
++4.49 mV at mean -+3 sigma). In a reading of N = 256 cycles an ota2 offset e2 leaves
+2 e2 / (k1 (N - 1)) of full scale, where no loop shapes it. For 4.49 mV that is 0.035 %, over
+the 0.03 % that ota2 may take, so ota2 must be chopped with ota1. That chopper is not built yet.
 
 The noise figure is an estimate, since ngspice has no periodic noise analysis. The OTA part is
 the .noise of ota1 in its phase-2 network at the virtual grounds, with the part below 1 kHz
