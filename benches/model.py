@@ -120,8 +120,12 @@ def reading_errors(loop, level):
 def main():
     context = Context()
     parameters = block_parameters(context)
-    loop = modulator(context, parameters)
-    print_parameters(parameters, loop)
+    chopped = modulator(context, parameters)
+    print_parameters(parameters, chopped)
+
+    # Integrator 1 has no chopper in the landed circuit yet, so the rows take chop low and the
+    # chopped loop is printed beside them.
+    loop = dataclasses.replace(chopped, chop=False)
 
     # -3 DBFS TONE
     sndr_db, snr_db, thd_db, peak_x1 = sndr(loop, AMPLITUDE_DBFS)
@@ -132,7 +136,7 @@ def main():
         print(measure.figure_line("thd_db", thd_db))
     print(measure.figure_line("model_x1_peak_pct", peak_x1 / loop.full_scale * 100))
     print(measure.figure_line("sndr_db", sndr_db))
-    print(measure.figure_line("sndr_chop_low_db", sndr(dataclasses.replace(loop, chop=False), AMPLITUDE_DBFS)[0]))
+    print(measure.figure_line("sndr_chop_high_db", sndr(chopped, AMPLITUDE_DBFS)[0]))
 
     # AMPLITUDE SWEEP
     curve = [sndr(loop, amplitude)[0] for amplitude in SWEEP_DBFS]
@@ -147,7 +151,7 @@ def main():
     print(measure.figure_line("ota2_offset_share_pct", share * 100))
     worst = 0.0
     for level in READING_LEVELS:
-        errors = reading_errors(loop, level)
+        errors = reading_errors(chopped, level)
         print(f"reading {level:+g}: error {errors.min() * 100:+.4f} to {errors.max() * 100:+.4f} % of full scale")
         worst = max(worst, float(np.max(np.abs(errors))))
     print(measure.figure_line("incremental_error_pct", worst * 100))

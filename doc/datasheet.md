@@ -190,8 +190,9 @@ on the loop:
   the next N = 256 bits with the two cascaded accumulators (measure.incremental_mean) and gives
   the error against the DC input.
 
-The model bench prints the -3 dBFS SNDR with chop high (sndr_db) and low (sndr_chop_low_db).
-With chop high the flicker of ota1 moves to fs/2, so the rows rise by 1.4 to 1.7 dB. These are
+Integrator 1 of the landed circuit has no chopper yet, so the model bench judges its rows with
+chop low (sndr_db) and prints the chopped loop beside them (sndr_chop_high_db). With chop high
+the flicker of ota1 moves to fs/2, so the SNDR rises by 1.4 to 1.7 dB. These are
 `signoff sim` runs of the model bench, made one deck at a time, on the integrator 2 with its
 reset switches. The reset switches load x2 a little, so ota2's time constant rose from 6.90 to
 6.97 ns at tt (9.53 to 9.59 ns at ss_cold, 6.09 to 6.16 ns at ff_hot) and its slew rate fell by

@@ -232,3 +232,34 @@ The clean-clone `.ci/run` with this recipe (commit 469dc0d) ended with SIGNOFF P
 configurations; `make check` took 2538 s of wall time and 236.8 CPU-minutes of user and system
 time on 8 cores, with the crossing runs and three short cost runs beside it. Its figures against
 the earlier clean-clone run are in README.md, Results.
+
+## Fifth round: trapezoidal integration
+
+The edges of the landed circuit are resolved by the truncation check, and gear's second order
+leaves a larger local error per step than the trapezoidal rule at the same order. We ran the
+short deck with `method=trap` in place of `method=gear`, reltol, the charge and truncation
+tolerances and the 16 ns cap unchanged, side by side with the gear recipe on the same circuit
+(commit 4da5fc8 without its option change: integrator 2's reset switches and the kit tie cells
+in), six runs at once beside other simulations:
+
+| Corner | Points a cycle, gear / trap | Iterations, gear / trap | Rejected, gear / trap | CPU s, gear / trap | CPU ratio |
+|---|---|---|---|---|---|
+| tt | 481.0 / 360.6 | 72,732 / 57,105 | 5,163 / 3,655 | 143.2 / 116.1 | 0.81 |
+| ss_cold | 492.5 / 366.5 | 75,995 / 59,282 | 5,515 / 3,962 | 146.9 / 123.2 | 0.84 |
+| ff_hot | 466.0 / 348.9 | 70,125 / 55,514 | 4,720 / 3,241 | 134.0 / 110.1 | 0.82 |
+
+The earlier measurement of trap (tool notes, on the circuit before the fourth round) gave the same
+decoded error at tt; trap with a looser truncation tolerance stalled there. The 15 screening runs
+of the fourth round (4 warm-up and 40 counted cycles at -0.7, -0.3, +0.1, +0.5 and +0.9 of full
+scale, at tt, ss_cold and ff_hot) all completed with trap. On the same deck int1_step at ss_cold
+settles in 107.5 ns (106.2 ns with gear in the last CI) and the start-up bench at tt gives a
+common-mode error of 15.3 mV.
+
+A clean-clone `.ci/run` with trap for every bench of signoff/modulator.toml (commit 4da5fc8,
+beside a DC sweep and other simulations, so its wall time and CPU do not compare) then lost two
+runs with "timestep too small", both reported on the reference pin node refp: the ff_hot sine run
+268.4 us in, a few cycles before its end, and the ss_cold start-up run 23.7 us in. The five DC
+runs completed with the same errors as gear (0.036 % at -0.5 and +0.5 of full scale at tt, power
+221.91 uW), and int1_step, the loop margins and the int2 rows moved by less than 1.5 ns and
+0.1 deg. So trap is no more robust than the looser truncation tolerance was, and gear stays. The
+DC sweep with trap was stopped when CI failed, before its first runs had finished.
