@@ -80,8 +80,8 @@ ota2 is to be chopped with ota1 (doc/datasheet.md, Integrator 2 reset and Mismat
 
 ## Results
 
-The figures below come from the `signoff run` of a clean-clone `.ci/run` on 2026-12-24
-(commit 469dc0d, run folders under build/signoff/modulator/spec). Integrator 1 and bias are
+The figures below come from the `signoff run` of a clean-clone `.ci/run` on 2026-12-25
+(commit a432bf2, run folders under build/signoff/modulator/spec). Integrator 1 and bias are
 their extracted layouts in every figure marked "ext". The other blocks are schematics with
 estimated wire loads, and "model" rows are the Python model with block parameters measured at
 the same corner. Every bench uses gear integration with reltol 1e-4 and the default truncation
@@ -92,21 +92,24 @@ sine runs and 7 ns on start-up.
 |---|---|---|---|---|---|
 | sinc2 mean error at -0.5 / +0.1 / +0.5 (tt) | 1 % | 0.036 / 0.044 / 0.036 % | | | ext |
 | sinc2 mean error at +0.5 (every corner) | 1 % | 0.036 % | 0.024 % | 0.036 % | ext |
-| sampled x1 peak, -3 dBFS 4 kHz sine | 35 % | 25.6 % | 25.7 % | 24.9 % | ext |
+| sampled x1 peak, -3 dBFS 4 kHz sine | 35 % | 25.7 % | 25.7 % | 24.9 % | ext |
 | x2 step against k2 x1, worst cycle | 2 % | 0.024 % | 0.025 % | 0.024 % | ext |
 | decisions against sign(u + 12 x1 + 24 x2) | 0 wrong | 0 | 0 | 0 | ext |
 | d changes outside the comparator window, register misses | 0 | 0, 0 | 0, 0 | 0, 0 | ext |
 | supply-pin power (tt, +0.1) | 300 uW | 221.9 uW | | | ext |
 | integrator 1 settling to 0.1 % | 200 ns | 74.3 ns | 106.2 ns | 58.1 ns | ext |
 | integrator 1 phase margin, differential / common mode | 60 deg | 74.1 / 91.3 | 74.4 / 90.9 | 72.6 / 90.8 | ext |
-| integrator 2 phase margin, differential / common mode | 60 deg | 81.8 / 77.6 | 88.5 / 78.2 | 79.7 / 75.5 | schematic |
+| integrator 2 phase margin, differential / common mode | 60 deg | 81.9 / 77.7 | 88.5 / 78.3 | 79.8 / 75.5 | schematic |
 | reference start-up | 20 us | 0.24 us | 0.30 us | 0.34 us | ext |
 | output common mode after start-up | 30 mV | 15.3 mV | 14.7 mV | 6.5 mV | ext |
 | in-band input-referred noise (estimate) | 10 uVrms | 7.48 | 6.57 | 8.73 | schematic |
 | ota1 offset, mean +-3 sigma of 30 samples | reported | -0.75 to +0.67 mV | | | schematic |
 | SNDR at -3 dBFS | 86 dB | 92.6 dB | 93.7 dB | 91.2 dB | model |
 | SNDR at -3 dBFS, stretch | 95 dB | 92.6 dB | 93.7 dB | 91.2 dB | model (unmet) |
-| model replay against transistors on the x1 peak | 10 % | 2.97 % | 2.83 % | 1.46 % | model and ext |
+| model replay against transistors on the x1 peak | 10 % | 2.69 % | 2.83 % | 1.46 % | model and ext |
+| integrator 2 reset, residual x2 / virtual ground | 1 mV | below 1e-8 mV | below 1e-8 mV | below 1e-8 mV | schematic |
+| integrator 2 reset, common-mode shift of x2 / virtual ground | 5 mV | 0.21 / 0.16 mV | 0.13 / 0.10 mV | 0.27 / 0.28 mV | schematic |
+| ota2 offset, mean +-3 sigma of 30 samples | reported | -4.44 to +4.49 mV | | | schematic |
 
 Every row of the specification is met at every corner it names, on the figures above. The
 stretch SNDR of 95 dB is not: the model gives 91.2 to 93.7 dB, because ota1's flicker and
@@ -116,26 +119,24 @@ cycles, a steady step of about 0.006 % a cycle: the extracted integrator 1 has a
 offset of about -0.18 mV from the ph1 wire coupling into inp (doc/datasheet.md, Offset), which
 the model leaves out; the peaks still agree within 3.0 %.
 
-That clean-clone `.ci/run` ended with SIGNOFF PASS on all three configurations and 159 tests
-passed. `make check` took 2538 s of wall time and 236.8 CPU-minutes on 8 cores, against the 100
-CPU-minutes planned (signoff/pending, `ci_cpu`); the crossing runs of doc/crossings.md and three
-short cost runs shared the machine with it. The slowest whole-modulator run, ss_cold at +0.5 of
-full scale, took about 37 minutes of wall time (from its run folder's file times) beside seven
-others. Against the clean-clone run of the earlier circuit
-and recipe the figures moved by at most 0.024 % of full scale in DC error, 0.6 % of full scale
-in x1 peak, 0.2 % in power and 0.2 ns in settling.
+That clean-clone `.ci/run` ended with SIGNOFF PASS on all three configurations and 211 tests
+passed. `make check` took 1689 s of wall time and 212.2 CPU-minutes on 8 cores with nothing
+else running, against the 100 CPU-minutes planned (signoff/pending, `ci_cpu`). Each
+whole-modulator run took 21 to 22 minutes of wall time (from its run folder's file times) beside
+seven others. Against the clean-clone run of commit 469dc0d, before integrator 2's reset
+switches, the DC errors, power, settling and start-up figures are the same to the digits shown,
+and the x1 peak moved by 0.1 % of full scale at tt.
 
 A whole-modulator run costs 0.91 to 0.97 of the earlier 17 CPU-minutes alone (8 to 10 % fewer
 Newton iterations at tt, ss_cold and ff_hot), against the 8 of the budget: doc/simulation_cost.md
-records every lever measured, the looser truncation tolerance that stalled, and why a failed
-solve ends a run. The DC sweep of held-out inputs on record (doc/dc_sweep.md) was made with that
+records every lever measured, the looser truncation tolerance and the trapezoidal integration
+that stalled, and why a failed solve ends a run. The DC sweep of held-out inputs on record (doc/dc_sweep.md) was made with that
 looser tolerance, not with the landed recipe; both stay on signoff/pending.
 
-The model rows above were made before the modes. The model now follows the chop pin, whose
-default is high, and ota1's chopper moves its flicker out of band: `signoff sim` runs of the
-model bench give 94.1, 95.4 and 92.6 dB at tt, ss_cold and ff_hot, against 92.6, 93.7 and 91.2
-dB with chop low. The circuit does not have the chopper yet, so these are the model's figures
-for the chopped design (doc/datasheet.md, Model).
+The model follows the chop pin. Integrator 1 has no chopper yet, so the model rows above take
+chop low. With chop high, ota1's flicker moves out of band and the same CI run's model bench
+prints 94.1, 95.4 and 92.6 dB at tt, ss_cold and ff_hot (sndr_chop_high_db), the model's
+figures for the chopped design (doc/datasheet.md, Model).
 
 ![Model output spectrum at -3 dBFS](doc/plots/model_spectrum.png)
 

@@ -53,7 +53,7 @@ its rst net low and rstb high with the kit's tie cells (sg13g2_tielo, sg13g2_tie
 ## Performance
 
 The figures below are from `signoff run signoff/modulator.toml` in a clean-clone CI run of
-2026-12-24 (commit 469dc0d, run folders under build/signoff/modulator/spec). Integrator 1 and
+2026-12-25 (commit a432bf2, run folders under build/signoff/modulator/spec). Integrator 1 and
 bias are their extracted layouts (capacitance only) wherever they take part, marked "ext". The other blocks are schematics with estimated wire loads and
 computed junction areas. Model rows are the Python model with block parameters from runs at
 the same corner inside the model bench.
@@ -62,22 +62,22 @@ the same corner inside the model bench.
 |---|---|---|---|---|---|
 | sinc2 mean error at -0.5 / +0.1 / +0.5 of full scale (%) | 0.036 / 0.044 / 0.036 | 0.024 at +0.5 | 0.036 at +0.5 | 1 | ext |
 | supply-pin power at +0.1 (tt) and +0.5 of full scale (uW) | 221.9 | 141.5 | 324.9 | 300 at tt | ext |
-| sampled x1 peak, -3 dBFS 4 kHz sine (% of full scale) | 25.6 | 25.7 | 24.9 | 35 | ext |
+| sampled x1 peak, -3 dBFS 4 kHz sine (% of full scale) | 25.7 | 25.7 | 24.9 | 35 | ext |
 | wrong decisions, changes of d outside its window, register misses (sine) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | ext |
 | largest dip of d outside the comparator window (mV) | 33.5 | 28.3 | 31.3 | reported | ext |
 | integrator 1 settling to 0.1 % from ph2d (ns) | 74.3 | 106.2 | 58.1 | 200 | ext |
 | integrator 1 output excursion after ph2d (mV) | 414 | 437 | 390 | reported | ext |
 | integrator 1 phase margin, differential / common mode (deg) | 74.1 / 91.3 | 74.4 / 90.9 | 72.6 / 90.8 | 60 | ext |
-| integrator 2 phase margin, differential / common mode (deg) | 81.8 / 77.6 | 88.5 / 78.2 | 79.7 / 75.5 | 60 | schematic |
+| integrator 2 phase margin, differential / common mode (deg) | 81.9 / 77.7 | 88.5 / 78.3 | 79.8 / 75.5 | 60 | schematic |
 | in-band input-referred noise, estimate (uVrms) | 7.48 | 6.57 | 8.73 | 10 | schematic |
 | of which kT/C / ota1 flicker / ota1 sampled white (uVrms) | 4.01 / 4.87 / 4.03 | 3.37 / 4.39 / 3.54 | 4.87 / 5.47 / 4.76 | | schematic |
 | reference start-up, slower of ramp and release (us) | 0.24 | 0.30 | 0.34 | 20 | ext |
 | output common-mode error after start-up (mV) | 15.3 | 14.7 | 6.5 | 30 | ext |
 | ota1 input offset, 30 mismatch samples, mean +-3 sigma (mV) | -0.75 to +0.67 | | | reported | schematic |
 | SNDR at -3 dBFS, 289 Hz (dB) | 92.6 | 93.7 | 91.2 | 86 (95 stretch) | model |
-| SNR / THD at -3 dBFS (dB) | 92.9 / -104.4 | 94.0 / -105.0 | 91.5 / -102.9 | reported | model |
+| SNR / THD at -3 dBFS (dB) | 92.9 / -104.2 | 94.0 / -104.9 | 91.5 / -103.2 | reported | model |
 | dynamic range (dB) | 93.3 | 94.4 | 92.0 | reported | model |
-| model replay against transistors, x1 peak (%) | 2.97 | 2.83 | 1.46 | 10 | model and ext |
+| model replay against transistors, x1 peak (%) | 2.69 | 2.83 | 1.46 | 10 | model and ext |
 
 Every row of the specification is met at every corner it names, on the figures above. The
 stretch SNDR of 95 dB is not: the model gives 91.2 to 93.7 dB, because ota1's flicker and
@@ -85,9 +85,9 @@ sampled white noise add about 6 uV to the 3.4 to 4.9 uV of kT/C, and 95 dB needs
 in all. The model replay drifts from the transistors by up to 1.5 % of full scale over the 256
 cycles, a steady step of about 0.006 % a cycle, which is the input-referred offset of the
 extracted integrator 1 (see Offset below) that the model leaves out; the peaks still agree
-within 3.2 %. The CPU time of a whole-modulator run stays above its 10-minute budget, at 18 to
-20 CPU-minutes inside the CI run beside seven other runs and 17.0 CPU-minutes for `make convert`
-alone on the machine, and is on signoff/pending.
+within 3.2 %. The model rows take chop low, because integrator 1 has no chopper yet. The CPU
+time of a whole-modulator run stays above its budget of 8 CPU-minutes alone (about 16 with the
+landed recipe) and is on signoff/pending.
 
 ## Integrator 2 reset
 

@@ -319,3 +319,13 @@ Each entry gives what failed, the cause and the fix.
 - What: the 30-sample ota2_offset run at tt gives -4.44 to +4.49 mV (mean -+3 sigma, sigma 1.49 mV), six times the spread of ota1. In a reading of 256 cycles 4.49 mV leaves 2 e2 / (k1 (N - 1)) = 0.035 % of full scale, over the 0.03 % share that ota2 may take.
 - Cause: ota2's pair is 16 um x 1 um and its sinks 47.2 um x 4 um, sized for 20 uA and a light load, not for matching.
 - Fix: ota2 is to be chopped in the same gap as ota1. It is not built yet and stands on signoff/pending (`ota2_chopper`).
+
+## Trapezoidal integration stalled two runs of CI
+- What: with `method=trap` and the landed tolerances, the short runs took 0.81 to 0.84 of gear's CPU and all 15 screening runs completed, but a clean-clone CI lost the ff_hot sine run (268.4 us in) and the ss_cold start-up run (23.7 us in) with "timestep too small" on refp.
+- Cause: a larger step allowed by trap's smaller truncation error, then a failed solve at an edge that the run cannot recover from (doc/simulation_cost.md, What a stall is). The reference pin node is the first node named, not necessarily the cause.
+- Fix: gear stays for every bench.
+
+## Mode circuits raised the cost of every run
+- What: the clock generator with chop phases and power-down grew from 46 to 117 MOS and a short whole-modulator run cost 1.37 of the CPU at tt; a leaner one of 97 MOS still cost 1.21 to 1.37 at the three corners. The chopped integrator 1 adds 15 MOS.
+- Cause: CPU per time point grows with the MOS instances, and the interlocked chop swap puts four more transitions in series between ph1d and ph2 (46 to 60 points a cycle there, from 18 to 21).
+- Fix: not landed. The mode circuits wait until a run is cheap enough to carry them (signoff/pending, `cpu_whole_run`, `chopped_noise`, `power_down`).
