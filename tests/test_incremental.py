@@ -2,6 +2,7 @@ import importlib.util
 
 import numpy as np
 import pytest
+from ideal_loop import second_order_from_reset
 
 from moiremodulator.kit import ROOT
 
@@ -17,17 +18,6 @@ def post():
     return module
 
 
-def loop_bits(level, count):
-    """Ideal loop from empty integrators: v = sign(u + 12 x1 + 24 x2), k1 = 1/6, k2 = 1/4."""
-    x1 = x2 = 0.0
-    bits = []
-    for _ in range(count):
-        v = 1.0 if level + 12 * x1 + 24 * x2 >= 0 else -1.0
-        bits.append(int(v > 0))
-        x1, x2 = x1 + (level - v) / 6, x2 + x1 / 4
-    return bits
-
-
 def record(levels, shift=0):
     """Clock, rst and a register output that takes bit k at rising edge k + 1 after each release."""
     releases = [40 * PERIOD, 40 * PERIOD + 258 * PERIOD]
@@ -37,7 +27,7 @@ def record(levels, shift=0):
     q = np.zeros_like(time)
     for level, release in zip(levels, releases):
         rst[(time >= release) & (time < release + 256 * PERIOD)] = 0.0
-        for k, bit in enumerate(loop_bits(level, 256)):
+        for k, bit in enumerate(second_order_from_reset(level, 256)[0]):
             taken = release + (k + 1 + shift) * PERIOD + 0.2e-9
             q[(time >= taken) & (time < taken + PERIOD)] = bit * VDD
     return {"time": time, "clk": clock, "q": q, "rst": rst}

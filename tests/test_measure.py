@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 import pytest
+from ideal_loop import second_order_from_reset
 
 from moiremodulator import measure
 
@@ -58,17 +59,6 @@ def test_incremental_mean_of_a_short_record():
     assert measure.incremental_mean([1, -1, -1, 1]) == pytest.approx(0.0, abs=1e-12)
     assert measure.incremental_mean(np.ones(256, int)) == 1.0
     assert measure.incremental_mean(np.zeros(256, int)) == -1.0
-
-
-def second_order_from_reset(level, count):
-    """Ideal loop of this modulator from empty integrators: (bits 0/1, x2 after the last bit)."""
-    x1 = x2 = 0.0
-    bits = []
-    for _ in range(count):
-        v = 1.0 if level + 12 * x1 + 24 * x2 >= 0 else -1.0
-        bits.append(int(v > 0))
-        x1, x2 = x1 + (level - v) / 6, x2 + x1 / 4
-    return np.array(bits), x2
 
 
 @pytest.mark.parametrize("level", [-0.9, -0.5, -0.123, 0.1, 0.5, 0.9])
