@@ -3,7 +3,7 @@ CONFIG := signoff/modulator.toml
 CORNER ?= tt
 DCIN ?= 0.1
 
-.PHONY: all convert sine model check test signoff tables bench mismatch layout layout-plot netlists phases headroom crossings dcsweep records plots clean
+.PHONY: all convert sine model check test signoff tables bench mismatch layout layout-plot netlists phases headroom crossings dcsweep costshare records plots clean
 
 all: convert
 
@@ -64,6 +64,11 @@ headroom: netlists
 # Whole-modulator DC conversions from -0.9 to +0.9 of full scale at ss_cold and ff_hot: doc/dc_sweep.md
 dcsweep: netlists
 	$(PYTHON) scripts/dc_sweep.py
+
+# Points a cycle of the short cost deck with blocks replaced by ideal stand-ins: doc/simulation_cost.md
+costshare: netlists
+	$(PYTHON) scripts/clock_cost.py --corner tt --out build/cost/landed_tt
+	$(PYTHON) scripts/cost_variants.py build/cost/landed_tt/run/spec/modulator_short/tt build/variants --table
 
 # Shortest benches at the crossings of the specification's ranges: doc/crossings.md
 crossings: netlists

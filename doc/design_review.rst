@@ -286,7 +286,10 @@ Landed modulator, third look
      - High
      - Not fixed yet. Recipes that cut a cycle from 549 time points to between 180 and 316
        stalled at ss_cold and ff_hot, and grouping the clock edges saved 1 %
-       (doc/simulation_cost.md). What is kept: 8 warm-up cycles, 32 cycles of start-up, and
+       (doc/simulation_cost.md). With the clock generator, comparator and amplifiers replaced
+       by ideal stand-ins, the switched-capacitor networks alone take 333 points a cycle, above
+       the budget of about 260, so edge work cannot close it at the landed tolerances
+       (doc/simulation_cost.md, Sixth round). What is kept: 8 warm-up cycles, 32 cycles of start-up, and
        the summer C1 fault on a bench of seconds in place of the model bench.
      - The CPU-minutes printed by ``scripts/signoff-all.sh`` and ``.ci/run``;
        signoff/pending (``cpu_whole_run``, ``ci_cpu``).
@@ -294,9 +297,10 @@ Landed modulator, third look
      - A whole-modulator DC run at an input that no row names stopped at ss_cold with
        "timestep too small", so the solver recipe held only at the rows' own inputs.
      - High
-     - Not fixed yet. The reference pin capacitors now return to their source nodes, which
-       cured two stalls of the faster recipes in short runs, but the landed recipe still stalls
-       at ss_cold at an input that no row names.
+     - The reference pin capacitors return to their source nodes, the comparator resets on
+       the ph2d edge, a capacitor holds the ph2d sense node and the step cap is 16 ns. With
+       that recipe every one of the twenty DC runs of the sweep completed, with errors of
+       0.010 to 0.078 % of full scale.
      - ``make dcsweep`` (doc/dc_sweep.md): DC inputs from -0.9 to +0.9 of full scale in
        steps of 0.2 at ss_cold and ff_hot.
 
@@ -348,7 +352,8 @@ Fourth look
    * - 30
      - The DC sweep stopped after six of its twenty runs, one of them stalled.
      - Medium
-     - The whole sweep, failures too, with the recipe landed in this round.
+     - The whole sweep, failures too, with the recipe landed in this round: all twenty runs
+       completed.
      - ``make dcsweep`` (doc/dc_sweep.md).
    * - 31
      - The project's own 3600 s limit on each ngspice run failed a fresh-clone CI on a busier

@@ -130,8 +130,11 @@ and the x1 peak moved by 0.1 % of full scale at tt.
 A whole-modulator run costs 0.91 to 0.97 of the earlier 17 CPU-minutes alone (8 to 10 % fewer
 Newton iterations at tt, ss_cold and ff_hot), against the 8 of the budget: doc/simulation_cost.md
 records every lever measured, the looser truncation tolerance and the trapezoidal integration
-that stalled, and why a failed solve ends a run. The DC sweep of held-out inputs on record (doc/dc_sweep.md) was made with that
-looser tolerance, not with the landed recipe; both stay on signoff/pending.
+that stalled, and why a failed solve ends a run. With the clock generator, comparator and
+amplifiers replaced by ideal stand-ins, the switched-capacitor networks alone still take 333
+points a cycle against the budget's 260, so the budget stays on signoff/pending. The DC sweep of
+held-out inputs with the landed recipe (doc/dc_sweep.md) completed all 20 runs at ss_cold and
+ff_hot, with errors of 0.010 to 0.078 % of full scale.
 
 The model follows the chop pin. Integrator 1 has no chopper yet, so the model rows above take
 chop low. With chop high, ota1's flicker moves out of band and the same CI run's model bench

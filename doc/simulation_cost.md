@@ -225,8 +225,7 @@ before this round: the counts repeated exactly, and the CPU came to 140.8 agains
 148.2 against 155.7 s at ss_cold and 141.9 against 146.4 s at ff_hot, ratios of 0.91, 0.95 and
 0.97. The CPU falls less than the iterations: the longer steps at the cap need more work a
 solve. A whole run should then take about 0.93 of the earlier 17 CPU-minutes alone, some 16,
-against the budget's 8. The DC sweep has not been
-run with this recipe; the one on record (doc/dc_sweep.md) is the trtol 14 sweep above.
+against the budget's 8. The DC sweep with this recipe came in the sixth round.
 
 The clean-clone `.ci/run` with this recipe (commit 469dc0d) ended with SIGNOFF PASS on all three
 configurations; `make check` took 2538 s of wall time and 236.8 CPU-minutes of user and system
@@ -263,3 +262,95 @@ runs completed with the same errors as gear (0.036 % at -0.5 and +0.5 of full sc
 221.91 uW), and int1_step, the loop margins and the int2 rows moved by less than 1.5 ns and
 0.1 deg. So trap is no more robust than the looser truncation tolerance was, and gear stays. The
 DC sweep with trap was stopped when CI failed, before its first runs had finished.
+
+## Sixth round: where the points go
+
+The rounds above changed one edge at a time. This round apportions the points of the landed
+circuit among its blocks, to see whether any block's edges can bring a run to about 260 points a
+cycle. `make costshare` runs the table below: `python3 scripts/cost_variants.py` takes the netlist and deck of a `scripts/clock_cost.py`
+run at tt (+0.1 of full scale, 4 warm-up and 24 counted cycles) and replaces blocks by ideal
+stand-ins in a build copy: the clock phases by sources with the landed clock generator's tt timing
+(50 % points and edge times read from the same run), the comparator by a sampler of the sign of
+yp - yn while phs is high, ota1 and ota2 by one-pole amplifiers (60 dB, 13 MHz) with the output
+common mode at vdd/2 (integrator 1 then as its schematic, since its extraction has ota1 inside),
+the phase and DAC switches by conductances that carry no charge, and the bench's register left
+out. The stand-ins exist only in those copies. Points a cycle are counted over the same 22
+cycles as clock_cost.py counts them; iterations and rejected points are ngspice's totals for the
+whole deck. The smooth phases run from time zero, so in those rows the supply ramp is clocked as
+well and the totals (in brackets) hold about 12 us more of clocking; their points a cycle compare.
+
+| Variant, tt | Points a cycle | Iterations | Rejected |
+|---|---|---|---|
+| landed circuit | 481.0 | 72,732 | 5,163 |
+| register left out | 474.9 | 70,429 | 5,098 |
+| comparator as an ideal sampler | 444.0 | 66,616 | 4,507 |
+| phases from pulse sources | 487.1 | 62,148 | 3,416 |
+| phases as smooth functions of time, no breakpoints | 436.2 | (82,670) | (5,623) |
+| smooth phases, ideal comparator, no register | 386.1 | (67,365) | (4,656) |
+| the same with one-pole OTAs | 333.3 | (57,652) | (3,839) |
+| the same with a 64 ns step cap | 299.5 | (56,312) | (3,951) |
+| 333.3 with integrator 1's switches as charge-free conductances | 275.8 | (48,284) | (2,791) |
+| 333.3 with every switch of integrators 1 and 2 and the summer charge-free | 312.8 | (47,664) | (2,552) |
+| pulse phases, ideal comparator, no register | 433.1 | 49,942 | 2,443 |
+| the same with edges half as long | 450.5 | 51,608 | 2,566 |
+| the same with edges three times as long | 405.3 | 47,418 | 2,346 |
+
+What the table shows:
+
+- The clock generator costs about 45 points a cycle (481.0 against 436.2 with smooth ideal
+  phases), the comparator about 37, the register 6 and the two OTAs about 53: about 150
+  points together (481.0 against 333.3).
+- With all of those ideal, the switched-capacitor networks of integrator 1, integrator 2 and
+  the summer alone take 333.3 points a cycle, and 299.5 with a 64 ns cap. That is above the
+  budget of about 260 with nothing left to cut but the networks. So no change to the clock
+  generator's or comparator's edges can reach 260 at the landed tolerances: deleting them
+  outright leaves the networks 70 points over.
+- An edge's points hardly depend on its speed: ideal edges three times as long cost 6 % fewer
+  points and half as long 4 % more. The truncation error of a transition scales with its own
+  duration, so a slower edge takes proportionally longer steps.
+- In the networks' 333.3 points, each of the five edge groups costs 45 to 60 (48.7 from 2 ns
+  before clk falls to 3 ns after, 59.3 from there to 17 ns for ph1d and ph2, 45.6 from 17 to 30 ns
+  for ph2d, 45.1 in the 5 ns after clk rises and 60.4 in the next 8 ns as ph1 and ph1d rise and
+  the inputs are sampled) and the two quiet stretches 74 at the 16 ns cap.
+- The switches' own charges matter in integrator 1: with its switches charge-free the
+  networks take 275.8 points. The same stand-in in integrator 2 and the summer raised the count
+  again (312.8), because their floating nodes then hang on conductances alone; it is no clean
+  measure of those two networks.
+- Pulse sources put a breakpoint at each corner of a phase. They add points (487.1 against
+  436.2) but cut the rejected points by a third and the iterations by 15 % against the landed
+  circuit, because the simulator meets each edge with a short step. The landed phases come
+  from the circuit, so its edges are not announced that way.
+
+### Step cap on the landed circuit
+
+Nine short runs at once on the 8-core machine, the landed circuit with its 16 ns cap beside the
+same deck with 32 and 64 ns caps, so the CPU columns compare within the batch:
+
+| Corner | Points a cycle, 16 / 32 / 64 ns | Iterations, 16 / 32 / 64 ns | CPU s, 16 / 32 / 64 ns | CPU ratio of 64 ns |
+|---|---|---|---|---|
+| tt | 481.0 / 456.7 / 446.4 | 72,732 / 70,921 / 70,066 | 159.8 / 158.1 / 152.7 | 0.96 |
+| ss_cold | 492.5 / 469.6 / 459.4 | 75,995 / 74,000 / 73,553 | 168.5 / 165.1 / 160.0 | 0.95 |
+| ff_hot | 466.0 / 441.2 / 430.8 | 70,125 / 67,349 / 66,336 | 158.2 / 152.0 / 143.8 | 0.91 |
+
+A 64 ns cap saves 3 to 5 % of the iterations. It was not taken: the gain is small against the
+0.47 needed, and a longer cap has stalled a whole run before (tool notes: a 20 ns cap at tt) and
+would need its own DC sweep and clean CI first.
+
+### The DC sweep with the landed recipe
+
+`make dcsweep` ran all 20 runs with the landed recipe (gear, reltol 1e-4, default trtol, 16 ns
+cap), 7 at a time, in 61.9 minutes: every run completed, with errors of 0.010 to 0.078 % of full
+scale, no change of d outside its window and no register miss (doc/dc_sweep.md). The ss_cold run
+at -0.3 of full scale, which stopped 157.0 us in with the earlier recipe, completed with an error
+of 0.039 %, and so did the ff_hot run at -0.5, which stopped with trtol 14 (0.024 %). Each run
+took 17.0 to 25.1 CPU-minutes beside six others.
+
+### Where that leaves the budget
+
+The budget of 0.47 of the landed CPU (about 260 points a cycle) is not reachable by edge work on
+this architecture at reltol 1e-4 and the default truncation and charge tolerances: the
+switched-capacitor networks with ideal clocks, comparator and amplifiers are already above it.
+The points of an edge go as the tolerance to the power -1/3 with gear 2, so halving them needs a
+tolerance about eight times looser, and every looser tolerance tried (trtol 14 to 70, reltol
+1e-3, chgtol 1e-13 and 1e-12, trapezoidal integration) either stalled a run or moved the decoded
+mean. The row stays on signoff/pending with the landed recipe's figures.
