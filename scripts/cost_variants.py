@@ -165,6 +165,16 @@ def apply(edit, run, cells):
         run, found = re.subn(r"^\.tran 1n \{tstop\} 0 \S+$", f".tran 1n {{tstop}} 0 {value}", run, flags=re.M)
         if found != 1:
             sys.exit("run.sp: no '.tran 1n {tstop} 0 CAP' line")
+    elif key == "option":
+        # ngspice keeps the first of two settings of one option, so a set one is replaced
+        name = value.split("=")[0]
+        line = re.search(r"^\.option .*$", run, flags=re.M)
+        if not line:
+            sys.exit("run.sp: no .option line")
+        options, found = re.subn(rf"(?<=\s){re.escape(name)}=\S+", value, line.group(0))
+        if not found:
+            options = f"{options} {value}"
+        run = run[:line.start()] + options + run[line.end():]
     elif key == "dcin":
         run, found = re.subn(r"^\.param dcin=.*$", f".param dcin={value}", run, flags=re.M)
         if found != 1:
@@ -189,6 +199,9 @@ TABLE = [
     ("pulse_ideal_x05", ["pulse_clock=0.5", "comparator", "register"]),
     ("sw_int1", IDEAL + ["int1_schematic", "ota=ota1+ota2", "switches=int1_sc"]),
     ("sw_all", IDEAL + ["int1_schematic", "ota=ota1+ota2", "switches=int1_sc+int2_sc+summer"]),
+    ("smooth_ideal_ota_trtol14", IDEAL + ["int1_schematic", "ota=ota1+ota2", "option=trtol=14"]),
+    ("smooth_ideal_ota_trtol56", IDEAL + ["int1_schematic", "ota=ota1+ota2", "option=trtol=56"]),
+    ("smooth_ideal_ota_reltol1e-3", IDEAL + ["int1_schematic", "ota=ota1+ota2", "option=reltol=1e-3"]),
 ]
 
 
@@ -241,7 +254,8 @@ def main():
     parser.add_argument("base", help="run folder of scripts/clock_cost.py, with run.sp and cells.spice")
     parser.add_argument("out", help="folder for this variant, or for every variant of the table with --table")
     parser.add_argument("edits", nargs="*", help="register, pulse_clock[=k], smooth_clock[=k], comparator, "
-                        "int1_schematic, ota=ota1+ota2, switches=int1_sc+int2_sc+summer, cap=64n, dcin=0")
+                        "int1_schematic, ota=ota1+ota2, switches=int1_sc+int2_sc+summer, cap=64n, dcin=0, "
+                        "option=trtol=14 (set on the deck's .option line)")
     parser.add_argument("--table", action="store_true", help="run the variants of the cost record one after another")
     parser.add_argument("--cycles", type=int, default=24, help="counted cycles of the base deck")
     args = parser.parse_args()

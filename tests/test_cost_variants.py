@@ -61,7 +61,17 @@ def test_switches_refuse_a_cell_without_switches():
         cost_variants.charge_free_switches(".subckt x a\n.ends x\n", {"x"})
 
 
-@pytest.mark.parametrize("edit", ["register", "cap=64n", "dcin=0", "nokit"])
+@pytest.mark.parametrize("edit", ["register", "cap=64n", "dcin=0", "option=trtol=14", "nokit"])
 def test_edits_refuse_a_deck_without_their_line(edit):
     with pytest.raises(SystemExit):
         cost_variants.apply(edit, "* empty deck\n", "")
+
+
+def test_option_is_appended_to_the_option_line():
+    run, _ = cost_variants.apply("option=trtol=14", ".option seed=1 method=gear\n.tran 1n 1u\n", "")
+    assert run.splitlines()[0] == ".option seed=1 method=gear trtol=14"
+
+
+def test_option_replaces_a_setting_the_line_has():
+    run, _ = cost_variants.apply("option=reltol=1e-3", ".option seed=1 reltol=1e-4 cshunt=1e-16\n", "")
+    assert run.splitlines()[0] == ".option seed=1 reltol=1e-3 cshunt=1e-16"

@@ -321,6 +321,25 @@ What the table shows:
   circuit, because the simulator meets each edge with a short step. The landed phases come
   from the circuit, so its edges are not announced that way.
 
+### The networks' points against the tolerance
+
+The same network-only variant (smooth phases, ideal comparator and OTAs, no register) with a
+looser truncation or relative tolerance, to check how the points of the networks scale:
+
+| Tolerance | Points a cycle | Iterations | Rejected | Ratio of points | Tolerance ratio to the power -1/3 |
+|---|---|---|---|---|---|
+| landed (reltol 1e-4, trtol 7) | 333.3 | (57,652) | (3,839) | 1 | 1 |
+| trtol 14 | 272.4 | (48,139) | (3,052) | 0.82 | 0.79 |
+| trtol 56 | 178.2 | (31,032) | (1,763) | 0.53 | 0.50 |
+| reltol 1e-3 | 166.3 | (26,275) | (1,571) | 0.50 | 0.46 |
+
+The points follow the tolerance to the power -1/3 within a few per cent. At the landed
+tolerances the networks alone would need a tolerance about (333.3 / 260)^3 = 2.1 times looser
+to reach 260 points a cycle, before the clock generator, comparator, register and amplifiers
+add their 150; the whole circuit would need about (481 / 260)^3 = 6.3 times. On the whole
+circuit trtol 14 (2 times) already stalled runs and reltol 1e-3 (10 times) moved the decoded
+mean by 0.45 % of full scale.
+
 ### Step cap on the landed circuit
 
 Nine short runs at once on the 8-core machine, the landed circuit with its 16 ns cap beside the
