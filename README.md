@@ -125,7 +125,10 @@ else running, against the 100 CPU-minutes planned (signoff/pending, `ci_cpu`). E
 whole-modulator run took 21 to 22 minutes of wall time (from its run folder's file times) beside
 seven others. Against the clean-clone run of commit 469dc0d, before integrator 2's reset
 switches, the DC errors, power, settling and start-up figures are the same to the digits shown,
-and the x1 peak moved by 0.1 % of full scale at tt.
+and the x1 peak moved by 0.1 % of full scale at tt. A later clean-clone `.ci/run` of commit
+ad99bbb, with no change to the circuit or the benches, ended with SIGNOFF PASS on all three
+configurations and 223 tests passed; `make check` took 1739 s of wall time and 219.8
+CPU-minutes with nothing else running.
 
 A whole-modulator run costs 0.91 to 0.97 of the earlier 17 CPU-minutes alone (8 to 10 % fewer
 Newton iterations at tt, ss_cold and ff_hot), against the 8 of the budget: doc/simulation_cost.md
