@@ -16,13 +16,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+from clock_cost import NAMES  # noqa: E402
 from points_per_phase import profile, read_columns, report  # noqa: E402
 
-NAMES = ["clk", "ph1", "ph2", "ph1d", "ph2d"]
 COUNTS = ["Total iterations", "Accepted timepoints", "Rejected timepoints"]
 
 # PHASE TIMING
@@ -238,12 +236,8 @@ def run_variant(base, out, edits, cycles):
         print(f"  {name}: {values[name]:g}")
     print(f"  CPU of the run: {cpu:.1f} s")
 
-    # ngspice writes a breakpoint's time twice; the count keeps one row a time
-    data = np.loadtxt(out / "points.txt", ndmin=2)
-    keep = np.concatenate([[True], np.diff(data[:, 0]) > 0])
-    np.savetxt(out / "points_unique.txt", data[keep])
     vdd = float(re.search(r"^\.param vdd=([0-9.]+)", run, flags=re.M).group(1))
-    time, traces = read_columns(out / "points_unique.txt", NAMES)
+    time, traces = read_columns(out / "points.txt", NAMES)
     start = time[-1] - (cycles - 1) * 976.5625e-9
     report(profile(time, traces, vdd / 2, start, cycles - 2), cycles - 2)
     sys.stdout.flush()

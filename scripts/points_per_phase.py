@@ -20,10 +20,13 @@ def read_columns(path, names):
         sys.exit(f"cannot read {path}: {error}")
     if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
         sys.exit(f"{path}: {data.shape[1]} columns, expected {2 * len(names)} for {' '.join(names)}")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        sys.exit(f"{path}: time does not increase")
-    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        sys.exit(f"{path}: time runs backwards")
+    # At a source's breakpoint ngspice can accept two points within 1e-15 s, which wrdata prints
+    # with one time; each printed time counts once.
+    data = data[np.concatenate([[True], step > 0])]
+    return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
 
 
 def crossings(time, trace, level, direction):

@@ -329,3 +329,8 @@ Each entry gives what failed, the cause and the fix.
 - What: the clock generator with chop phases and power-down grew from 46 to 117 MOS and a short whole-modulator run cost 1.37 of the CPU at tt; a leaner one of 97 MOS still cost 1.21 to 1.37 at the three corners. The chopped integrator 1 adds 15 MOS.
 - Cause: CPU per time point grows with the MOS instances, and the interlocked chop swap puts four more transitions in series between ph1d and ph2 (46 to 60 points a cycle there, from 18 to 21).
 - Fix: not landed. The mode circuits wait until a run is cheap enough to carry them (signoff/pending, `cpu_whole_run`, `chopped_noise`, `power_down`).
+
+## A solver option appended to the cost deck did not take effect
+- What: the network-only cost variant with `reltol=1e-3` appended to the deck's `.option` line gave exactly the counts of the landed tolerance (333.3 points a cycle, 57,652 iterations).
+- Cause: the line already set reltol=1e-4, and ngspice kept the first of the two settings.
+- Fix: scripts/cost_variants.py replaces an option that the line sets and appends only a new one, with a test for each; the rerun gave 166.3 points a cycle.
