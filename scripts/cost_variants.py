@@ -24,8 +24,10 @@ from points_per_phase import profile, read_columns, report  # noqa: E402
 COUNTS = ["Total iterations", "Accepted timepoints", "Rejected timepoints"]
 
 # PHASE TIMING
-# 50 % points in ns after clk rises and 10-90 % edge times of the landed clock generator at tt,
-# read from a clock_cost.py run: (starts low, first edge, its edge time, second edge, its edge time).
+# 50 % points in ns after clk rises and 10-90 % edge times of the landed clock generator at tt:
+# (starts low, first edge, its edge time, second edge, its edge time). ph1, ph1d, ph2 and ph2d are
+# read from a clock_cost.py run; that run does not save phc and phs, so they are placed from
+# their NOR inputs (both rise after ph1 falls, phc falls as ph2 rises, phs as ph2d rises).
 HALF = 488.28
 PHASES = {
     "u1": (True, 4.47, 0.6, HALF + 0.46, 0.43),      # ph1

@@ -270,7 +270,8 @@ circuit among its blocks, to see whether any block's edges can bring a run to ab
 cycle. `make costshare` runs the table below: `python3 scripts/cost_variants.py` takes the netlist and deck of a `scripts/clock_cost.py`
 run at tt (+0.1 of full scale, 4 warm-up and 24 counted cycles) and replaces blocks by ideal
 stand-ins in a build copy: the clock phases by sources with the landed clock generator's tt timing
-(50 % points and edge times read from the same run), the comparator by a sampler of the sign of
+(50 % points and edge times of ph1, ph1d, ph2 and ph2d read from the same run; phc and phs,
+which that run does not save, placed from their NOR inputs), the comparator by a sampler of the sign of
 yp - yn while phs is high, ota1 and ota2 by one-pole amplifiers (60 dB, 13 MHz) with the output
 common mode at vdd/2 (integrator 1 then as its schematic, since its extraction has ota1 inside),
 the phase and DAC switches by conductances that carry no charge, and the bench's register left
@@ -318,7 +319,7 @@ What the table shows:
   measure of those two networks.
 - Pulse sources put a breakpoint at each corner of a phase. They add points (487.1 against
   436.2) but cut the rejected points by a third and the iterations by 15 % against the landed
-  circuit, because the simulator meets each edge with a short step. The landed phases come
+  circuit, most likely because the simulator meets each edge with a short step. The landed phases come
   from the circuit, so its edges are not announced that way.
 
 ### The networks' points against the tolerance
