@@ -362,3 +362,9 @@ Fourth look
      - No limit in seconds in the project's code: a run is bounded by its cycles, and signoff's
        minutes per bench are the one guard in time.
      - moiremodulator/kit.py runs ngspice without a time-out; the clean-clone ``.ci/run``.
+   * - 32
+     - The result tables quoted ota1's offset from before bias was drawn, and the start-up of a
+       bias cell with nothing on its lines.
+     - Low
+     - Both rows quote the current sign-off run; start-up from bias_startup, with OTA loads.
+     - ``ota1_offset``; ``bias_startup`` (bias_us)

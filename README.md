@@ -81,12 +81,20 @@ ota2 is to be chopped with ota1 (doc/datasheet.md, Integrator 2 reset and Mismat
 ## Results
 
 The figures below come from the `signoff run` of a clean-clone `.ci/run` on 2026-12-25
-(commit a432bf2, run folders under build/signoff/modulator/spec). Integrator 1 and bias are
-their extracted layouts in every figure marked "ext". The other blocks are schematics with
-estimated wire loads, and "model" rows are the Python model with block parameters measured at
-the same corner. Every bench uses gear integration with reltol 1e-4 and the default truncation
-tolerance, 0.1 fF and 1 TOhm from every node to ground, and a step cap of 16 ns on the DC and
-sine runs and 7 ns on start-up.
+(commit a432bf2, run folders under build/signoff/modulator/spec), but for three rows, which
+come from the clean-clone `.ci/run` of commit a452950 (no circuit or bench differs between the
+two). The ota1 and ota2 offsets are the ota1_offset and ota2_offset benches of `signoff run
+signoff/modulator.toml`: each OTA's schematic with the extracted bias, 30 fixed-seed samples at
+tt. The reference start-up is the bias_startup bench of `signoff run signoff/bias.toml`: the
+extracted bias with the gate capacitance of both OTAs on its lines, the time for its core
+current to come within 10 % of its final value, the slower of a 10 us supply ramp (counted
+from the supply at 1.08 V) and a release from the zero-current state with the supply up.
+Integrator 1 and bias are their extracted layouts in every figure marked "ext". The other
+blocks are schematics with estimated wire loads, and "model" rows are the Python model with
+block parameters measured at the same corner. Every bench uses gear integration with reltol
+1e-4 and the default truncation tolerance, 0.1 fF and 1 TOhm from every node to ground, and a
+step cap of 16 ns on the DC and sine runs, 7 ns on the modulator's start-up and 20 ns in
+bias_startup.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -100,10 +108,10 @@ sine runs and 7 ns on start-up.
 | integrator 1 settling to 0.1 % | 200 ns | 74.3 ns | 106.2 ns | 58.1 ns | ext |
 | integrator 1 phase margin, differential / common mode | 60 deg | 74.1 / 91.3 | 74.4 / 90.9 | 72.6 / 90.8 | ext |
 | integrator 2 phase margin, differential / common mode | 60 deg | 81.9 / 77.7 | 88.5 / 78.3 | 79.8 / 75.5 | schematic |
-| reference start-up | 20 us | 0.24 us | 0.30 us | 0.34 us | ext |
+| reference start-up, core current within 10 % (bias_startup) | 20 us | 0.78 us | 1.57 us | 3.55 us | ext |
 | output common mode after start-up | 30 mV | 15.3 mV | 14.7 mV | 6.5 mV | ext |
 | in-band input-referred noise (estimate) | 10 uVrms | 7.48 | 6.57 | 8.73 | schematic |
-| ota1 offset, mean +-3 sigma of 30 samples | reported | -0.75 to +0.67 mV | | | schematic |
+| ota1 offset, mean +-3 sigma of 30 samples | reported | -1.00 to +1.05 mV | | | schematic |
 | SNDR at -3 dBFS | 86 dB | 92.6 dB | 93.7 dB | 91.2 dB | model |
 | SNDR at -3 dBFS, stretch | 95 dB | 92.6 dB | 93.7 dB | 91.2 dB | model (unmet) |
 | model replay against transistors on the x1 peak | 10 % | 2.69 % | 2.83 % | 1.46 % | model and ext |

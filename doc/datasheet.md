@@ -53,10 +53,17 @@ its rst net low and rstb high with the kit's tie cells (sg13g2_tielo, sg13g2_tie
 ## Performance
 
 The figures below are from `signoff run signoff/modulator.toml` in a clean-clone CI run of
-2026-12-25 (commit a432bf2, run folders under build/signoff/modulator/spec). Integrator 1 and
-bias are their extracted layouts (capacitance only) wherever they take part, marked "ext". The other blocks are schematics with estimated wire loads and
-computed junction areas. Model rows are the Python model with block parameters from runs at
-the same corner inside the model bench.
+2026-12-25 (commit a432bf2, run folders under build/signoff/modulator/spec), but for two rows
+from the clean-clone CI run of commit a452950, which has the same circuits and benches. The
+ota1 offset is that run's ota1_offset bench (ota1's schematic with the extracted bias, 30
+fixed-seed samples at tt; see Mismatch). The reference start-up is the bias_startup bench of
+`signoff run signoff/bias.toml`: the extracted bias with the gate capacitance of both OTAs on
+its lines, the time for its core current to come within 10 % of its final value, the slower of
+a 10 us supply ramp (counted from the supply at 1.08 V) and a release from the zero-current
+state with the supply up. Integrator 1 and bias are their extracted layouts (capacitance only)
+wherever they take part, marked "ext". The other blocks are schematics with estimated wire
+loads and computed junction areas. Model rows are the Python model with block parameters from
+runs at the same corner inside the model bench.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|
@@ -71,9 +78,9 @@ the same corner inside the model bench.
 | integrator 2 phase margin, differential / common mode (deg) | 81.9 / 77.7 | 88.5 / 78.3 | 79.8 / 75.5 | 60 | schematic |
 | in-band input-referred noise, estimate (uVrms) | 7.48 | 6.57 | 8.73 | 10 | schematic |
 | of which kT/C / ota1 flicker / ota1 sampled white (uVrms) | 4.01 / 4.87 / 4.03 | 3.37 / 4.39 / 3.54 | 4.87 / 5.47 / 4.76 | | schematic |
-| reference start-up, slower of ramp and release (us) | 0.24 | 0.30 | 0.34 | 20 | ext |
+| reference start-up, core current within 10 %, bias_startup (us) | 0.78 | 1.57 | 3.55 | 20 | ext |
 | output common-mode error after start-up (mV) | 15.3 | 14.7 | 6.5 | 30 | ext |
-| ota1 input offset, 30 mismatch samples, mean +-3 sigma (mV) | -0.75 to +0.67 | | | reported | schematic |
+| ota1 input offset, 30 mismatch samples, mean +-3 sigma (mV) | -1.00 to +1.05 | | | reported | schematic |
 | SNDR at -3 dBFS, 289 Hz (dB) | 92.6 | 93.7 | 91.2 | 86 (95 stretch) | model |
 | SNR / THD at -3 dBFS (dB) | 92.9 / -104.2 | 94.0 / -104.9 | 91.5 / -103.2 | reported | model |
 | dynamic range (dB) | 93.3 | 94.4 | 92.0 | reported | model |
@@ -209,15 +216,18 @@ Note that the chopper of ota1 is modelled here ahead of the circuit, which does 
 
 The same bench runs incremental readings at -0.9, -0.5, -0.1, +0.1, +0.5 and +0.9 of full scale
 with every pair of ota1 offsets (-0.75 and +0.67 mV, chopped) and ota2 offsets (-4.44 and
-+4.49 mV, not chopped), the mean -+3 sigma of the two mismatch runs at tt, in both phases of
-the chopper. The worst error (incremental_error_pct) is 0.061 % of full scale at tt, 0.074 % at
-ss_cold and 0.061 % at ff_hot, against the 0.1 % of the incremental rows. At -0.5 and +0.5 it
-is at most 0.043 %. About 0.034 % of it is the quantization bound of a 256-cycle reading, and
-ota2's offset adds up to 0.035 %. The extracted integrator 1 has a further input offset of
--0.18 mV (see Offset), which no chopper removes and which the model leaves out. It would add
--0.031 %, which takes the worst reading at +0.9 of full scale to -0.104 % at ss_cold while
--0.5 and +0.5 stay within 0.074 %. Chopping ota2 and routing ph1 evenly in integrator 1 both
-remove most of that.
++4.49 mV, not chopped), in both phases of the chopper. Each pair is the mean -+3 sigma of a
+30-sample mismatch run at tt: for ota1 the ota1_offset run of the clean-clone CI of commit
+ff0d93e, on the bias schematic without its pd input, and for ota2 the ota2_offset run given
+under Mismatch. The ota1 pair of the current sign-off run is -1.00 and +1.05 mV (Performance).
+The worst error (incremental_error_pct) is 0.061 % of full scale at tt, 0.074 % at ss_cold and
+0.061 % at ff_hot, against the 0.1 % of the incremental rows. At -0.5 and +0.5 it is at most
+0.043 %. About 0.034 % of it is the quantization bound of a 256-cycle reading, and ota2's
+offset adds up to 0.035 %. The extracted integrator 1 has a further input offset of -0.18 mV
+(see Offset), which no chopper removes and which the model leaves out. It would add -0.031 %,
+which takes the worst reading at +0.9 of full scale to -0.104 % at ss_cold while -0.5 and +0.5
+stay within 0.074 %. Chopping ota2 and routing ph1 evenly in integrator 1 both remove most of
+that.
 
 The model bench (`make model CORNER=tt`) measures the parameters at the corner, prints them,
 then runs 2^17 samples of a -3 dBFS tone in bin 37 (289 Hz, so that its second and third
@@ -274,12 +284,15 @@ comparator's trip point, referred to its input, had a mean of 2.3 mV and a sigma
 no figure. The integrator-1 step on the extracted int1 settled in 68.6 to 73.9 ns over the 27
 samples that ran before the run was stopped for lack of time. Neither has been repeated since.
 
-The ota2_offset bench puts ota2 in the same DC feedback set-up as ota1_offset. Its stretch
-row runs 30 fixed-seed samples at tt (`signoff sim signoff/modulator.toml ota2_offset --corner
-tt`), and gave a mean of +0.025 mV and a sigma of 1.49 mV, from -2.05 to +2.99 mV (-4.44 to
-+4.49 mV at mean -+3 sigma). In a reading of N = 256 cycles an ota2 offset e2 leaves
-2 e2 / (k1 (N - 1)) of full scale, where no loop shapes it. For 4.49 mV that is 0.035 %, over
-the 0.03 % that ota2 may take, so ota2 must be chopped with ota1. That chopper is not built yet.
+The ota1_offset and ota2_offset benches hold each OTA's schematic, on the extracted bias, with
+the differential output fed back to the inputs with a gain of 100, and read the differential
+input. Their stretch rows run 30 fixed-seed samples at tt. In `signoff run
+signoff/modulator.toml` of the clean-clone CI run of commit a452950, ota1 gave a mean of
++0.02 mV and a sigma of 0.34 mV, from -0.56 to +0.65 mV (-1.00 to +1.05 mV at mean -+3 sigma),
+and ota2 a mean of +0.025 mV and a sigma of 1.49 mV, from -2.05 to +2.99 mV (-4.44 to +4.49 mV
+at mean -+3 sigma). In a reading of N = 256 cycles an ota2 offset e2 leaves 2 e2 / (k1 (N - 1))
+of full scale, where no loop shapes it. For 4.49 mV that is 0.035 %, over the 0.03 % that ota2
+may take, so ota2 must be chopped with ota1. That chopper is not built yet.
 
 The noise figure is an estimate, since ngspice has no periodic noise analysis. The OTA part is
 the .noise of ota1 in its phase-2 network at the virtual grounds, with the part below 1 kHz
