@@ -80,21 +80,19 @@ ota2 is to be chopped with ota1 (doc/datasheet.md, Integrator 2 reset and Mismat
 
 ## Results
 
-The figures below come from the `signoff run` of a clean-clone `.ci/run` on 2026-12-25
-(commit a432bf2, run folders under build/signoff/modulator/spec), but for three rows, which
-come from the clean-clone `.ci/run` of commit a452950 (no circuit or bench differs between the
-two). The ota1 and ota2 offsets are the ota1_offset and ota2_offset benches of `signoff run
+The figures below come from the `signoff run` of a clean-clone `.ci/run` on 2026-12-25 (commit
+a432bf2, run folders under build/signoff/modulator/spec), but for three rows, which come from
+the clean-clone `.ci/run` of commit a452950 (no circuit or bench differs between the two). The
+ota1 and ota2 offsets are the ota1_offset and ota2_offset benches of `signoff run
 signoff/modulator.toml`: each OTA's schematic with the extracted bias, 30 fixed-seed samples at
-tt. The reference start-up is the bias_startup bench of `signoff run signoff/bias.toml`: the
-extracted bias with the gate capacitance of both OTAs on its lines, the time for its core
-current to come within 10 % of its final value, the slower of a 10 us supply ramp (counted
-from the supply at 1.08 V) and a release from the zero-current state with the supply up.
-Integrator 1 and bias are their extracted layouts in every figure marked "ext". The other
-blocks are schematics with estimated wire loads, and "model" rows are the Python model with
-block parameters measured at the same corner. Every bench uses gear integration with reltol
-1e-4 and the default truncation tolerance, 0.1 fF and 1 TOhm from every node to ground, and a
-step cap of 16 ns on the DC and sine runs, 7 ns on the modulator's start-up and 20 ns in
-bias_startup.
+tt. The reference start-up is bias_us of the bias_startup bench (Bias above) in `signoff run
+signoff/bias.toml`: the slower of a 10 us supply ramp, counted from the supply at 1.08 V, and a
+release from the zero-current state (doc/datasheet.md, Performance). Integrator 1 and bias are
+their extracted layouts in every figure marked "ext". The other blocks are schematics with
+estimated wire loads, and "model" rows are the Python model with block parameters measured at
+the same corner. Every bench uses gear integration with reltol 1e-4 and the default truncation
+tolerance, 0.1 fF and 1 TOhm from every node to ground, and a step cap of 16 ns on the DC and
+sine runs, 7 ns on the modulator's start-up and 20 ns in bias_startup.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|

@@ -55,15 +55,14 @@ its rst net low and rstb high with the kit's tie cells (sg13g2_tielo, sg13g2_tie
 The figures below are from `signoff run signoff/modulator.toml` in a clean-clone CI run of
 2026-12-25 (commit a432bf2, run folders under build/signoff/modulator/spec), but for two rows
 from the clean-clone CI run of commit a452950, which has the same circuits and benches. The
-ota1 offset is that run's ota1_offset bench (ota1's schematic with the extracted bias, 30
-fixed-seed samples at tt; see Mismatch). The reference start-up is the bias_startup bench of
-`signoff run signoff/bias.toml`: the extracted bias with the gate capacitance of both OTAs on
-its lines, the time for its core current to come within 10 % of its final value, the slower of
-a 10 us supply ramp (counted from the supply at 1.08 V) and a release from the zero-current
-state with the supply up. Integrator 1 and bias are their extracted layouts (capacitance only)
-wherever they take part, marked "ext". The other blocks are schematics with estimated wire
-loads and computed junction areas. Model rows are the Python model with block parameters from
-runs at the same corner inside the model bench.
+ota1 offset is that run's ota1_offset bench (see Mismatch). The reference start-up is the
+bias_startup bench of `signoff run signoff/bias.toml`: the extracted bias with the gate
+capacitance of both OTAs on its lines, the time for its core current to come within 10 % of its
+final value, the slower of a 10 us supply ramp (counted from the supply at 1.08 V) and a
+release from the zero-current state with the supply up. Integrator 1 and bias are their
+extracted layouts (capacitance only) wherever they take part, marked "ext". The other blocks
+are schematics with estimated wire loads and computed junction areas. Model rows are the Python
+model with block parameters from runs at the same corner inside the model bench.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|
@@ -219,15 +218,14 @@ with every pair of ota1 offsets (-0.75 and +0.67 mV, chopped) and ota2 offsets (
 +4.49 mV, not chopped), in both phases of the chopper. Each pair is the mean -+3 sigma of a
 30-sample mismatch run at tt: for ota1 the ota1_offset run of the clean-clone CI of commit
 ff0d93e, on the bias schematic without its pd input, and for ota2 the ota2_offset run given
-under Mismatch. The ota1 pair of the current sign-off run is -1.00 and +1.05 mV (Performance).
-The worst error (incremental_error_pct) is 0.061 % of full scale at tt, 0.074 % at ss_cold and
-0.061 % at ff_hot, against the 0.1 % of the incremental rows. At -0.5 and +0.5 it is at most
-0.043 %. About 0.034 % of it is the quantization bound of a 256-cycle reading, and ota2's
-offset adds up to 0.035 %. The extracted integrator 1 has a further input offset of -0.18 mV
-(see Offset), which no chopper removes and which the model leaves out. It would add -0.031 %,
-which takes the worst reading at +0.9 of full scale to -0.104 % at ss_cold while -0.5 and +0.5
-stay within 0.074 %. Chopping ota2 and routing ph1 evenly in integrator 1 both remove most of
-that.
+under Mismatch. The current run's ota1 pair is under Performance. The worst error
+(incremental_error_pct) is 0.061 % of full scale at tt, 0.074 % at ss_cold and 0.061 % at
+ff_hot, against the 0.1 % of the incremental rows. At -0.5 and +0.5 it is at most 0.043 %.
+About 0.034 % of it is the quantization bound of a 256-cycle reading, and ota2's offset adds up
+to 0.035 %. The extracted integrator 1 has a further input offset of -0.18 mV (see Offset),
+which no chopper removes and which the model leaves out. It would add -0.031 %, which takes the
+worst reading at +0.9 of full scale to -0.104 % at ss_cold while -0.5 and +0.5 stay within
+0.074 %. Chopping ota2 and routing ph1 evenly in integrator 1 both remove most of that.
 
 The model bench (`make model CORNER=tt`) measures the parameters at the corner, prints them,
 then runs 2^17 samples of a -3 dBFS tone in bin 37 (289 Hz, so that its second and third
