@@ -3,7 +3,7 @@ CONFIG := signoff/modulator.toml
 CORNER ?= tt
 DCIN ?= 0.1
 
-.PHONY: all convert sine model check test signoff tables bench mismatch layout layout-plot netlists phases headroom crossings dcsweep costshare records plots clean
+.PHONY: all convert sine model check test latchup signoff tables bench mismatch layout layout-plot netlists phases headroom crossings dcsweep costshare records plots clean
 
 all: convert
 
@@ -21,7 +21,7 @@ model: netlists
 bench: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-check: test signoff
+check: test latchup signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -41,6 +41,10 @@ mismatch: netlists
 layout:
 	$(PYTHON) layout/int1.py --out build/gds/int1.gds
 	$(PYTHON) layout/bias.py --out build/gds/bias.gds
+
+# Distance from each part of N+Activ outside NWell to a substrate tie in the drawn cells (LU.b)
+latchup: layout
+	$(PYTHON) scripts/latchup.py build/gds/int1.gds build/gds/bias.gds
 
 layout-plot: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py -rd gds=build/gds/int1.gds -rd png=doc/plots/int1_layout.png

@@ -87,13 +87,17 @@ def dummy(kind, w, l, ng, net):
 # A row's units stand on one line. Each unit's gates are joined by a poly bar below it and
 # brought down in Metal1 to the gate tracks (Metal2) under the row. Source and drain strips
 # rise in Metal1 to their tracks above the row. Above those lie the row's well or substrate
-# tap. Tracks run left to the trunks (Metal3), one for each net, in the routing column.
+# tap. A row whose active reaches farther than LATCHUP_REACH from that tap gets a second tap
+# under its gate tracks. Tracks run left to the trunks (Metal3), one for each net, in the
+# routing column.
 
 GATE_BAR = (-0.62, -0.18)  # poly, below the active
 GATE_CONTACT = -0.40
 FIRST_GATE_TRACK = -1.25
 FIRST_STRIP_TRACK = 0.9  # above the tallest active
 TAP_HEIGHT = 1.0
+LATCHUP_REACH = 20.0  # every part of an active within this of its tap: LU.a and LU.b of the layout rules
+LOW_TAP_GAP = 0.68  # lowest gate track's centre to the top of the tap under it: its via pad and 0.5 um
 
 
 @dataclass
@@ -138,8 +142,21 @@ class Row:
         return snap(self.y + self.height + FIRST_STRIP_TRACK + (len(self.strip_nets) - 1) * TRACK_PITCH + 1.0)
 
     @property
+    def tap_below(self):
+        """The active's far end is farther than LATCHUP_REACH from the bottom of the tap above."""
+        return self.tap_y - self.y > LATCHUP_REACH
+
+    @property
+    def low_tap_y(self):
+        """Bottom of the tap under the gate tracks."""
+        lowest = self.y + FIRST_GATE_TRACK - (len(self.gate_nets) - 1) * TRACK_PITCH
+        return snap(lowest - LOW_TAP_GAP - TAP_HEIGHT)
+
+    @property
     def below(self):
         """Extent under the active line."""
+        if self.tap_below:
+            return self.y - self.low_tap_y + 0.24 + 0.3
         return -FIRST_GATE_TRACK + (len(self.gate_nets) - 1) * TRACK_PITCH + TRACK_WIDTH / 2 + 0.3
 
     @property
@@ -317,11 +334,12 @@ def draw_row(drawing, wiring, row):
             drawing.via(1, x, track)
             wiring.pin(net, x, track)
 
-    # TAP
+    # TAPS
     tap = TAPS[row.name]
-    drawing.place(tap.cell, row.x0, row.tap_y)
-    drawing.via(1, row.x0 + 0.7, row.tap_y + TAP_HEIGHT / 2, up=2)
-    wiring.pin(row.well, row.x0 + 0.7, row.tap_y + TAP_HEIGHT / 2)
+    for y in [row.tap_y] + ([row.low_tap_y] if row.tap_below else []):
+        drawing.place(tap.cell, row.x0, y)
+        drawing.via(1, row.x0 + 0.7, y + TAP_HEIGHT / 2, up=2)
+        wiring.pin(row.well, row.x0 + 0.7, y + TAP_HEIGHT / 2)
 
     # IMPLANT
     if row.kind == "p":

@@ -53,8 +53,10 @@ and next stage.
 
 ## Bias
 
-The bias cell is drawn by layout/bias.py, 204 x 374 um. xmcore sits between its eight wide
-copies in one row with a dummy at each end, and xrcore lies beside that row. The PMOS mirrors
+The bias cell is drawn by layout/bias.py, 204 x 377 um. xmcore sits between its eight wide
+copies in one row with a dummy at each end, and xrcore lies beside that row. Their 20 um fingers
+have a substrate tie both above and below, since one tie above left their lower ends 24 um from
+it. The PMOS mirrors
 (xmmirror1, xmmirror2, xmvbnsrc, xmvcnsrc) share one row of 10 um fingers that reads the same
 from both ends. The rppd resistors are straight PCell segments joined in Metal1, and the
 decoupling MIMs stand in three rows above them. The cell passes the kit's DRC and LVS, and the
@@ -163,15 +165,22 @@ The tests and the sign-off, which is the command that CI runs:
 
     make check
 
-`make check` runs the unit tests, draws and extracts integrator 1 and bias, then runs `signoff
-run` on each configuration in signoff/ side by side, and prints the sign-off's wall time and
-CPU-minutes and signoff/pending. `.ci/run` prints the CPU-minutes of the whole `make check` as
+`make check` runs the unit tests, draws integrator 1 and bias and measures their latch-up
+spacing (below), extracts them, then runs `signoff run` on each configuration in signoff/ side
+by side, and prints the sign-off's wall time and CPU-minutes and signoff/pending. `.ci/run` prints the CPU-minutes of the whole `make check` as
 its last line.
 The project needs the `signoff` command installed on the machine, with ngspice, KLayout, Magic,
 netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. `make convert` draws and extracts integrator 1
 and bias first as well, because the benches simulate their extractions. Only a
 last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list, with its reason.
+
+The layout rules' LU.b (Latch-up) allows no part of N+Activ outside NWell more than 20 um from
+a substrate tie. The kit's DRC deck, which `signoff run` applies, flags only an N+Activ shape of
+which no part comes within 20 um of a tie, so a long finger with a tie at one end passes it.
+`make latchup` (scripts/latchup.py) measures every part of the drawn cells, sampled every 0.1
+um, and fails on any beyond 20 um. On the drawn layouts of this commit the farthest N+Activ is
+11.23 um from a tie in integrator 1 and 15.70 um in bias.
 
 `make tables` writes the gm/ID and gate-delay tables into build/sizing. `make bench
 BENCH=int1_step CORNER=ss_cold` runs one bench at one corner, and `make model CORNER=ss_cold`
@@ -193,6 +202,7 @@ benches/int1_phases.csv, which any change to the clock generator needs.
 | benches | ngspice decks and the Python scripts that measure their figures |
 | moiremodulator | the Python model of the loop, the measurements (sinc2 mean, sampled swing, settling, slew and time constant, swing at a saturation margin, noise fit, excursion, loop consistency, bit path, comparator trip point), the block decks of the model bench, the netlist tools and the ngspice helpers |
 | sizing | the scripts that write the gm/ID and gate-delay tables |
+| scripts | the drivers of the sign-off and of the longer records, the plots, the phase table, the cost scripts, finger merging and the latch-up spacing of the drawn cells |
 | signoff | the sign-off configurations (modulator, integrator1, bias), the locked limits and the pending list |
 | doc | datasheet, design review table, failure notes, model records, crossing runs, the DC sweep, the simulation-cost record and plots |
-| tests | unit tests of the model, the measurements and the netlist tools, and the planted faults |
+| tests | unit tests of the model, the measurements, the latch-up spacing and the netlist tools, and the planted faults |

@@ -334,3 +334,8 @@ Each entry gives what failed, the cause and the fix.
 - What: the network-only cost variant with `reltol=1e-3` appended to the deck's `.option` line gave exactly the counts of the landed tolerance (333.3 points a cycle, 57,652 iterations).
 - Cause: the line already set reltol=1e-4, and ngspice kept the first of the two settings.
 - Fix: scripts/cost_variants.py replaces an option that the line sets and appends only a new one, with a test for each; the rerun gave 166.3 points a cycle.
+
+## Bias core fingers too far from a substrate tie
+- What: in the drawn bias cell the lower 4 um of each of the eleven 20 um fingers of the xmcore row (xmcore, its eight wide copies and two dummies) lay more than 20 um from a substrate tie, up to 24 um, against LU.b of the layout rules (Latch-up). `signoff run` passed the cell's DRC.
+- Cause: each transistor row had one tap, above its source and drain tracks, and the kit's DRC deck flags only an N+Activ shape of which no part comes within 20 um of a tie, so a finger whose top is close passes it.
+- Fix: layout/draw.py gives a row whose active reaches farther than 20 um from its tap a second tap under its gate tracks, and `make latchup` (scripts/latchup.py, in `make check`) measures every part of N+Activ in the drawn cells; the farthest is now 15.70 um in bias.
