@@ -149,8 +149,7 @@ class Row:
     @property
     def low_tap_y(self):
         """Bottom of the tap under the gate tracks."""
-        lowest = self.y + FIRST_GATE_TRACK - (len(self.gate_nets) - 1) * TRACK_PITCH
-        return snap(lowest - LOW_TAP_GAP - TAP_HEIGHT)
+        return snap(self.gate_track(self.gate_nets[-1]) - LOW_TAP_GAP - TAP_HEIGHT)
 
     @property
     def below(self):

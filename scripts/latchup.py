@@ -73,11 +73,11 @@ def distances(points, ties):
     """Distance of each point to the nearest tie polygon, zero inside one."""
     starts = np.vstack([tie.points for tie in ties])
     ends = np.vstack([np.roll(tie.points, -1, axis=0) for tie in ties])
+    along = ends - starts
+    length = np.maximum((along ** 2).sum(axis=1), 1e-30)
     found = np.empty(len(points))
     for first in range(0, len(points), 4096):
         chunk = points[first:first + 4096]
-        along = ends - starts
-        length = np.maximum((along ** 2).sum(axis=1), 1e-30)
         t = ((chunk[:, None, :] - starts[None]) * along[None]).sum(axis=2) / length
         nearest = starts[None] + np.clip(t, 0, 1)[:, :, None] * along[None]
         found[first:first + 4096] = np.sqrt(((chunk[:, None, :] - nearest) ** 2).sum(axis=2)).min(axis=1)

@@ -54,13 +54,13 @@ and next stage.
 ## Bias
 
 The bias cell is drawn by layout/bias.py, 204 x 377 um. xmcore sits between its eight wide
-copies in one row with a dummy at each end, and xrcore lies beside that row. Their 20 um fingers
-have a substrate tie both above and below, since one tie above left their lower ends 24 um from
-it. The PMOS mirrors
-(xmmirror1, xmmirror2, xmvbnsrc, xmvcnsrc) share one row of 10 um fingers that reads the same
-from both ends. The rppd resistors are straight PCell segments joined in Metal1, and the
-decoupling MIMs stand in three rows above them. The cell passes the kit's DRC and LVS, and the
-whole-modulator benches simulate its extraction, which adds 1.8 pF of wiring.
+copies in one row with a dummy at each end, and xrcore lies beside that row. Their 20 um
+fingers have a substrate tie both above and below, since one tie above left their lower ends
+24 um from it. The PMOS mirrors (xmmirror1, xmmirror2, xmvbnsrc, xmvcnsrc) share one row of
+10 um fingers that reads the same from both ends. The rppd resistors are straight PCell
+segments joined in Metal1, and the decoupling MIMs stand in three rows above them. The cell
+passes the kit's DRC and LVS, and the whole-modulator benches simulate its extraction, which
+adds 1.8 pF of wiring.
 
 The pd input powers the cell down. With pd high every bias line sits at the rail that turns
 its devices off, the dividers are open, and the cell draws 13 nA at tt (1.2 uA of leakage at
@@ -167,8 +167,8 @@ The tests and the sign-off, which is the command that CI runs:
 
 `make check` runs the unit tests, draws integrator 1 and bias and measures their latch-up
 spacing (below), extracts them, then runs `signoff run` on each configuration in signoff/ side
-by side, and prints the sign-off's wall time and CPU-minutes and signoff/pending. `.ci/run` prints the CPU-minutes of the whole `make check` as
-its last line.
+by side, and prints the sign-off's wall time and CPU-minutes and signoff/pending. `.ci/run`
+prints the CPU-minutes of the whole `make check` as its last line.
 The project needs the `signoff` command installed on the machine, with ngspice, KLayout, Magic,
 netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. `make convert` draws and extracts integrator 1
 and bias first as well, because the benches simulate their extractions. Only a
@@ -179,8 +179,9 @@ The layout rules' LU.b (Latch-up) allows no part of N+Activ outside NWell more t
 a substrate tie. The kit's DRC deck, which `signoff run` applies, flags only an N+Activ shape of
 which no part comes within 20 um of a tie, so a long finger with a tie at one end passes it.
 `make latchup` (scripts/latchup.py) measures every part of the drawn cells, sampled every 0.1
-um, and fails on any beyond 20 um. On the drawn layouts of this commit the farthest N+Activ is
-11.23 um from a tie in integrator 1 and 15.70 um in bias.
+um, and fails on any beyond 20 um. In the clean-clone `.ci/run` of d829976 it gave, on the
+drawn layouts (not extractions), a farthest N+Activ of 11.23 um from a tie in integrator 1 and
+15.70 um in bias.
 
 `make tables` writes the gm/ID and gate-delay tables into build/sizing. `make bench
 BENCH=int1_step CORNER=ss_cold` runs one bench at one corner, and `make model CORNER=ss_cold`
