@@ -16,8 +16,9 @@ SWEEP_DBFS = (-100, -90, -80, -70, -60, -50, -40, -30, -20, -10, -6, -3, -1)
 # INCREMENTAL READINGS
 # The offsets are mean -+ 3 sigma of 30-sample mismatch runs at tt: ota1_offset in the
 # clean-clone CI of commit ff0d93e, on the bias schematic without its pd input (mean -0.04 mV,
-# sigma 0.24 mV; the datasheet's Performance gives the current run), and ota2_offset (mean
-# 0.025 mV, sigma 1.489 mV). Two warm-ups give both phases of the chopper.
+# sigma 0.24 mV; the datasheet's Performance gives the current run), and ota2_offset in that
+# of commit a452950 (mean 0.025 mV, sigma 1.489 mV; the datasheet's Mismatch gives the current
+# run). Two warm-ups give both phases of the chopper.
 READING_CYCLES = 256
 READING_LEVELS = (-0.9, -0.5, -0.1, 0.1, 0.5, 0.9)
 OTA1_OFFSETS = (-0.75e-3, 0.67e-3)

@@ -246,7 +246,7 @@ stands in signoff/pending under its key until its run exists.
      - Medium
      - ota2's offset from a 30-sample mismatch run enters the incremental budget, and ota2 is
        chopped with ota1 if its share passes 0.03 %.
-     - The ``ota2_offset`` stretch row (30 samples at tt) gives -4.44 to +4.49 mV, a share of
+     - The ``ota2_offset`` stretch row (30 samples at tt) gives -4.45 to +4.50 mV, a share of
        0.035 %, so ota2 is to be chopped (signoff/pending, ``ota2_chopper``). The model bench
        prints the reading error over those offsets (``incremental_error_pct``).
    * - 22

@@ -27,8 +27,8 @@ rppd devices, sized from gm/ID and gate-delay tables that sizing/ writes with ng
 The input reaches the comparator directly through the summer's C0, so the integrators carry
 only shaped quantization noise and no copy of the signal. The settled first-integrator output,
 sampled once per clock before ph1 falls, stays near a quarter of full scale for a -3 dBFS sine.
-The transistor modulator gives 25.6 % at tt, 25.7 % at ss_cold and 25.5 % at ff_hot (limit 35 %),
-where an ideal run of the loop equations gives 28 %.
+The transistor modulator gives 25.6 % at tt, 25.7 % at ss_cold and 24.9 % at ff_hot (limit 35 %,
+Results below), where an ideal run of the loop equations gives 28 %.
 
 ![First-integrator output for a -3 dBFS sine](doc/plots/sine_swing.png)
 
@@ -47,9 +47,9 @@ fingers merged back into multi-finger devices (scripts/merge_fingers.py). The ex
 The drawn configuration, signoff/integrator1.toml, judges the settling row on a bench that holds
 drawn cells only, int1 and bias. Sources rebuild the eight phases from what clkgen_phases
 measures at the same corner (benches/int1_phases.csv), and Cs2 and the summer's C1 load x1
-through ideal switches with the cells' wire loads. The step settles in 74.4 ns at tt, 106.6 ns
-at ss_cold and 57.8 ns at ff_hot, against 74.3, 106.1 and 57.9 ns with the real clock generator
-and next stage.
+through ideal switches with the cells' wire loads. In the run of Results below the step
+settles in 74.4 ns at tt, 106.7 ns at ss_cold and 57.9 ns at ff_hot, against 74.3, 106.2 and
+58.1 ns with the real clock generator and next stage.
 
 ## Bias
 
@@ -77,14 +77,13 @@ differential charge and both sides keep their common mode. In the int2_reset ben
 x2 falls from 0.3 V to within 1 mV in 77 ns at ss_cold, and the whole reset, with the charge
 that Cs2 dumps in its phase 2, is over 536 ns after rst rises, inside the one period that rst is
 held. The top cell has no rst pin yet, so kit tie cells hold the net low. ota2's offset spreads
-to -4.44 to +4.49 mV (mean -+3 sigma of 30 samples at tt), too much for a 256-cycle reading, so
+to -4.45 to +4.50 mV (mean -+3 sigma of 30 samples at tt), too much for a 256-cycle reading, so
 ota2 is to be chopped with ota1 (doc/datasheet.md, Integrator 2 reset and Mismatch).
 
 ## Results
 
-The figures below come from the `signoff run` of a clean-clone `.ci/run` on 2026-12-25 (commit
-a432bf2, run folders under build/signoff/modulator/spec), but for three rows, which come from
-the clean-clone `.ci/run` of commit a452950 (no circuit or bench differs between the two). The
+The figures below come from the `signoff run` of a clean-clone `.ci/run` on 2026-12-26 (commit
+beb7ebb, run folders under build/signoff/modulator/spec and build/signoff/bias/spec). The
 ota1 and ota2 offsets are the ota1_offset and ota2_offset benches of `signoff run
 signoff/modulator.toml`: each OTA's schematic with the extracted bias, 30 fixed-seed samples at
 tt. The reference start-up is bias_us of the bias_startup bench (Bias above) in `signoff run
@@ -100,7 +99,7 @@ sine runs, 7 ns on the modulator's start-up and 20 ns in bias_startup.
 |---|---|---|---|---|---|
 | sinc2 mean error at -0.5 / +0.1 / +0.5 (tt) | 1 % | 0.036 / 0.044 / 0.036 % | | | ext |
 | sinc2 mean error at +0.5 (every corner) | 1 % | 0.036 % | 0.024 % | 0.036 % | ext |
-| sampled x1 peak, -3 dBFS 4 kHz sine | 35 % | 25.7 % | 25.7 % | 24.9 % | ext |
+| sampled x1 peak, -3 dBFS 4 kHz sine | 35 % | 25.6 % | 25.7 % | 24.9 % | ext |
 | x2 step against k2 x1, worst cycle | 2 % | 0.024 % | 0.025 % | 0.024 % | ext |
 | decisions against sign(u + 12 x1 + 24 x2) | 0 wrong | 0 | 0 | 0 | ext |
 | d changes outside the comparator window, register misses | 0 | 0, 0 | 0, 0 | 0, 0 | ext |
@@ -111,13 +110,13 @@ sine runs, 7 ns on the modulator's start-up and 20 ns in bias_startup.
 | reference start-up, core current within 10 % (bias_startup) | 20 us | 0.78 us | 1.57 us | 3.55 us | ext |
 | output common mode after start-up | 30 mV | 15.3 mV | 14.7 mV | 6.5 mV | ext |
 | in-band input-referred noise (estimate) | 10 uVrms | 7.48 | 6.57 | 8.73 | schematic |
-| ota1 offset, mean +-3 sigma of 30 samples | reported | -1.00 to +1.05 mV | | | schematic |
+| ota1 offset, mean +-3 sigma of 30 samples | reported | -1.01 to +1.05 mV | | | schematic |
 | SNDR at -3 dBFS | 86 dB | 92.6 dB | 93.7 dB | 91.2 dB | model |
 | SNDR at -3 dBFS, stretch | 95 dB | 92.6 dB | 93.7 dB | 91.2 dB | model (unmet) |
-| model replay against transistors on the x1 peak | 10 % | 2.69 % | 2.83 % | 1.46 % | model and ext |
+| model replay against transistors on the x1 peak | 10 % | 2.97 % | 2.83 % | 1.46 % | model and ext |
 | integrator 2 reset, residual x2 / virtual ground | 1 mV | below 1e-8 mV | below 1e-8 mV | below 1e-8 mV | schematic |
-| integrator 2 reset, common-mode shift of x2 / virtual ground | 5 mV | 0.21 / 0.16 mV | 0.13 / 0.10 mV | 0.27 / 0.28 mV | schematic |
-| ota2 offset, mean +-3 sigma of 30 samples | reported | -4.44 to +4.49 mV | | | schematic |
+| integrator 2 reset, common-mode shift of x2 / virtual ground | 5 mV | 0.22 / 0.14 mV | 0.14 / 0.09 mV | 0.27 / 0.28 mV | schematic |
+| ota2 offset, mean +-3 sigma of 30 samples | reported | -4.45 to +4.50 mV | | | schematic |
 
 Every row of the specification is met at every corner it names, on the figures above. The
 stretch SNDR of 95 dB is not: the model gives 91.2 to 93.7 dB, because ota1's flicker and
@@ -127,16 +126,17 @@ cycles, a steady step of about 0.006 % a cycle: the extracted integrator 1 has a
 offset of about -0.18 mV from the ph1 wire coupling into inp (doc/datasheet.md, Offset), which
 the model leaves out; the peaks still agree within 3.0 %.
 
-That clean-clone `.ci/run` ended with SIGNOFF PASS on all three configurations and 211 tests
-passed. `make check` took 1689 s of wall time and 212.2 CPU-minutes on 8 cores with nothing
+That clean-clone `.ci/run` ended with SIGNOFF PASS on all three configurations and 241 tests
+passed. `make check` took 2048 s of wall time and 262.1 CPU-minutes on 8 cores with nothing
 else running, against the 100 CPU-minutes planned (signoff/pending, `ci_cpu`). Each
-whole-modulator run took 21 to 22 minutes of wall time (from its run folder's file times) beside
-seven others. Against the clean-clone run of commit 469dc0d, before integrator 2's reset
-switches, the DC errors, power, settling and start-up figures are the same to the digits shown,
-and the x1 peak moved by 0.1 % of full scale at tt. A later clean-clone `.ci/run` of commit
-ad99bbb, with no change to the circuit or the benches, ended with SIGNOFF PASS on all three
-configurations and 223 tests passed; `make check` took 1739 s of wall time and 219.8
-CPU-minutes with nothing else running.
+whole-modulator run took 26 to 28 minutes of wall time (from its run folder's file times) beside
+seven others. Against the clean-clone runs of commits a432bf2 and a452950 (offsets and start-up),
+before the bias cell's second substrate tie, the figures are the same to the digits shown but for the tt sine run (x1 peak
+25.7 %, replay 2.69 %), the reset's common-mode shifts at tt and ss_cold (0.21 / 0.16 and
+0.13 / 0.10 mV) and the two offsets (-1.00 to +1.05 and -4.44 to +4.49 mV). That run's `make
+check` took 1689 s and 212.2 CPU-minutes; the clean-clone run of a452950, with the same circuits
+and benches as a432bf2, took 2489 s and 320.9 CPU-minutes in a later session, so CPU per
+point moves between machines.
 
 A whole-modulator run costs 0.91 to 0.97 of the earlier 17 CPU-minutes alone (8 to 10 % fewer
 Newton iterations at tt, ss_cold and ff_hot), against the 8 of the budget: doc/simulation_cost.md

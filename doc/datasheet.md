@@ -53,10 +53,9 @@ its rst net low and rstb high with the kit's tie cells (sg13g2_tielo, sg13g2_tie
 ## Performance
 
 The figures below are from `signoff run signoff/modulator.toml` in a clean-clone CI run of
-2026-12-25 (commit a432bf2, run folders under build/signoff/modulator/spec), but for two rows
-from the clean-clone CI run of commit a452950, which has the same circuits and benches. The
-ota1 offset is that run's ota1_offset bench (see Mismatch). The reference start-up is the
-bias_startup bench of `signoff run signoff/bias.toml`: the extracted bias with the gate
+2026-12-26 (commit beb7ebb, run folders under build/signoff/modulator/spec). The ota1 offset is
+that run's ota1_offset bench (see Mismatch). The reference start-up is the bias_startup bench
+of `signoff run signoff/bias.toml` in the same run: the extracted bias with the gate
 capacitance of both OTAs on its lines, the time for its core current to come within 10 % of its
 final value, the slower of a 10 us supply ramp (counted from the supply at 1.08 V) and a
 release from the zero-current state with the supply up. Integrator 1 and bias are their
@@ -68,30 +67,30 @@ model with block parameters from runs at the same corner inside the model bench.
 |---|---|---|---|---|---|
 | sinc2 mean error at -0.5 / +0.1 / +0.5 of full scale (%) | 0.036 / 0.044 / 0.036 | 0.024 at +0.5 | 0.036 at +0.5 | 1 | ext |
 | supply-pin power at +0.1 (tt) and +0.5 of full scale (uW) | 221.9 | 141.5 | 324.9 | 300 at tt | ext |
-| sampled x1 peak, -3 dBFS 4 kHz sine (% of full scale) | 25.7 | 25.7 | 24.9 | 35 | ext |
+| sampled x1 peak, -3 dBFS 4 kHz sine (% of full scale) | 25.6 | 25.7 | 24.9 | 35 | ext |
 | wrong decisions, changes of d outside its window, register misses (sine) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | ext |
-| largest dip of d outside the comparator window (mV) | 33.5 | 28.3 | 31.3 | reported | ext |
+| largest dip of d outside the comparator window (mV) | 33.5 | 28.3 | 31.4 | reported | ext |
 | integrator 1 settling to 0.1 % from ph2d (ns) | 74.3 | 106.2 | 58.1 | 200 | ext |
 | integrator 1 output excursion after ph2d (mV) | 414 | 437 | 390 | reported | ext |
 | integrator 1 phase margin, differential / common mode (deg) | 74.1 / 91.3 | 74.4 / 90.9 | 72.6 / 90.8 | 60 | ext |
 | integrator 2 phase margin, differential / common mode (deg) | 81.9 / 77.7 | 88.5 / 78.3 | 79.8 / 75.5 | 60 | schematic |
 | in-band input-referred noise, estimate (uVrms) | 7.48 | 6.57 | 8.73 | 10 | schematic |
-| of which kT/C / ota1 flicker / ota1 sampled white (uVrms) | 4.01 / 4.87 / 4.03 | 3.37 / 4.39 / 3.54 | 4.87 / 5.47 / 4.76 | | schematic |
+| of which kT/C / ota1 flicker / ota1 sampled white (uVrms) | 4.01 / 4.87 / 4.03 | 3.37 / 4.39 / 3.53 | 4.87 / 5.47 / 4.76 | | schematic |
 | reference start-up, core current within 10 %, bias_startup (us) | 0.78 | 1.57 | 3.55 | 20 | ext |
 | output common-mode error after start-up (mV) | 15.3 | 14.7 | 6.5 | 30 | ext |
-| ota1 input offset, 30 mismatch samples, mean +-3 sigma (mV) | -1.00 to +1.05 | | | reported | schematic |
+| ota1 input offset, 30 mismatch samples, mean +-3 sigma (mV) | -1.01 to +1.05 | | | reported | schematic |
 | SNDR at -3 dBFS, 289 Hz (dB) | 92.6 | 93.7 | 91.2 | 86 (95 stretch) | model |
 | SNR / THD at -3 dBFS (dB) | 92.9 / -104.2 | 94.0 / -104.9 | 91.5 / -103.2 | reported | model |
 | dynamic range (dB) | 93.3 | 94.4 | 92.0 | reported | model |
-| model replay against transistors, x1 peak (%) | 2.69 | 2.83 | 1.46 | 10 | model and ext |
+| model replay against transistors, x1 peak (%) | 2.97 | 2.83 | 1.46 | 10 | model and ext |
 
 Every row of the specification is met at every corner it names, on the figures above. The
 stretch SNDR of 95 dB is not: the model gives 91.2 to 93.7 dB, because ota1's flicker and
 sampled white noise add about 6 uV to the 3.4 to 4.9 uV of kT/C, and 95 dB needs about 5.3 uV
-in all. The model replay drifts from the transistors by up to 1.5 % of full scale over the 256
+in all. The model replay drifts from the transistors by up to 1.6 % of full scale over the 256
 cycles, a steady step of about 0.006 % a cycle, which is the input-referred offset of the
 extracted integrator 1 (see Offset below) that the model leaves out; the peaks still agree
-within 3.2 %. The model rows take chop low, because integrator 1 has no chopper yet. The CPU
+within 3.0 %. The model rows take chop low, because integrator 1 has no chopper yet. The CPU
 time of a whole-modulator run stays above its budget of 8 CPU-minutes alone (about 16 with the
 landed recipe) and is on signoff/pending.
 
@@ -109,16 +108,17 @@ The int2_reset bench (`signoff sim signoff/modulator.toml int2_reset --corner tt
 integrator 2 with its bias, the clock generator and the summer as load. x1 steps to +0.4 V,
 three cycles of integration take x2 to +0.3 V, and rst is then high for one period. x1 stays
 up through the reset, so Cs2 also dumps its charge into the shorted integrator in the reset's
-own phase 2. The figures below come from `signoff sim` runs of that bench on the schematic.
+own phase 2. The figures below come from that bench's runs on the schematic in `signoff run
+signoff/modulator.toml` of the clean-clone CI of commit beb7ebb.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
 | x2 before the reset (mV) | 298.6 | 298.8 | 298.4 | |
-| \|x2p - x2n\| at the end of the reset (mV) | 8e-10 | 2e-9 | 9e-11 | 1 |
-| \|vgp - vgn\| at the end of the reset (mV) | 4e-9 | 2e-9 | 1e-9 | 1 |
+| \|x2p - x2n\| at the end of the reset (mV) | 1e-10 | 5e-10 | 2e-11 | 1 |
+| \|vgp - vgn\| at the end of the reset (mV) | 5e-9 | 6e-10 | 2e-10 | 1 |
 | from rst rising to x2 within 1 mV (ns) | 16.2 | 77.1 | 9.9 | |
 | last entry into 1 mV, after the Cs2 dump (ns from rst rising) | 514.6 | 535.6 | 511.3 | one period, 976.6 |
-| shift of the x2 / virtual-ground common mode (mV) | 0.21 / 0.16 | 0.13 / 0.10 | 0.27 / 0.28 | 5 |
+| shift of the x2 / virtual-ground common mode (mV) | 0.22 / 0.14 | 0.14 / 0.09 | 0.27 / 0.28 | 5 |
 | x2 sampled in the first phase 1 after the release (uV) | 0.10 | 0.04 | -0.13 | |
 
 The schematic is symmetric, so the shorted sides end equal and the charge of the switches at
@@ -217,8 +217,9 @@ The same bench runs incremental readings at -0.9, -0.5, -0.1, +0.1, +0.5 and +0.
 with every pair of ota1 offsets (-0.75 and +0.67 mV, chopped) and ota2 offsets (-4.44 and
 +4.49 mV, not chopped), in both phases of the chopper. Each pair is the mean -+3 sigma of a
 30-sample mismatch run at tt: for ota1 the ota1_offset run of the clean-clone CI of commit
-ff0d93e, on the bias schematic without its pd input, and for ota2 the ota2_offset run given
-under Mismatch. The current run's ota1 pair is under Performance. The worst error
+ff0d93e, on the bias schematic without its pd input, and for ota2 the ota2_offset run of the
+clean-clone CI of commit a452950. The current run's pairs are under Performance and Mismatch.
+The worst error
 (incremental_error_pct) is 0.061 % of full scale at tt, 0.074 % at ss_cold and 0.061 % at
 ff_hot, against the 0.1 % of the incremental rows. At -0.5 and +0.5 it is at most 0.043 %.
 About 0.034 % of it is the quantization bound of a 256-cycle reading, and ota2's offset adds up
@@ -285,11 +286,11 @@ samples that ran before the run was stopped for lack of time. Neither has been r
 The ota1_offset and ota2_offset benches hold each OTA's schematic, on the extracted bias, with
 the differential output fed back to the inputs with a gain of 100, and read the differential
 input. Their stretch rows run 30 fixed-seed samples at tt. In `signoff run
-signoff/modulator.toml` of the clean-clone CI run of commit a452950, ota1 gave a mean of
-+0.02 mV and a sigma of 0.34 mV, from -0.56 to +0.65 mV (-1.00 to +1.05 mV at mean -+3 sigma),
-and ota2 a mean of +0.025 mV and a sigma of 1.49 mV, from -2.05 to +2.99 mV (-4.44 to +4.49 mV
+signoff/modulator.toml` of the clean-clone CI run of commit beb7ebb, ota1 gave a mean of
++0.02 mV and a sigma of 0.34 mV, from -0.58 to +0.64 mV (-1.01 to +1.05 mV at mean -+3 sigma),
+and ota2 a mean of +0.025 mV and a sigma of 1.49 mV, from -2.05 to +2.99 mV (-4.45 to +4.50 mV
 at mean -+3 sigma). In a reading of N = 256 cycles an ota2 offset e2 leaves 2 e2 / (k1 (N - 1))
-of full scale, where no loop shapes it. For 4.49 mV that is 0.035 %, over the 0.03 % that ota2
+of full scale, where no loop shapes it. For 4.50 mV that is 0.035 %, over the 0.03 % that ota2
 may take, so ota2 must be chopped with ota1. That chopper is not built yet.
 
 The noise figure is an estimate, since ngspice has no periodic noise analysis. The OTA part is
